@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, benches and sign-off of tolmer-iq
+# ---------------------------------------------------------------------------
+CONFIG   := signoff/tolmer_iq.toml
+PYTHON   ?= python3
+BUILD    := build
+CTRL     := $(BUILD)/ctrl
+
+.PHONY: all build test unit signoff typical pilot corners layout mc trim clean
+
+all: build
+
+# ---------------------------------------------------------------------------
+# Controller views
+# ---------------------------------------------------------------------------
+build: $(CTRL)/ctrl_cosim.vvp $(CTRL)/ctrl_cells.spice
+
+$(CTRL)/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
+	mkdir -p $(CTRL)
+	iverilog -g2012 -s ctrl_cosim -o $@ rtl/ctrl_cosim.sv rtl/ctrl.sv
+
+$(CTRL)/ctrl_cells.spice: rtl/ctrl.sv flow/synth_ctrl.tcl
+	mkdir -p $(CTRL)
+	yosys -q -c flow/synth_ctrl.tcl > $(CTRL)/synth.log
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: build unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Specification jobs
+# ---------------------------------------------------------------------------
+typical: build
+	signoff sim $(CONFIG) modulator --corner tt
+
+pilot: build
+	MODULATOR_CLOCKS=32 signoff sim $(CONFIG) modulator --corner tt
+
+corners: build
+	signoff sim $(CONFIG) modulator
+
+layout mc trim:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,166 @@
+# ---------------------------------------------------------------------------
+# settle.py    integrator settling, ringing and reset of int1 and int2
+# ---------------------------------------------------------------------------
+import sys
+
+import common
+from model import waveform
+
+TOLERANCE = 1e-3
+PHASE_NS = 40.0
+SETTLE_LIMIT_NS = 35.0
+STRETCH = 8
+FIRST_NS = 32.5
+RESET_NS = 20
+CONVERSIONS = 3
+MEASURED = (1, 2)
+TEMPERATURES = (-20.0, 85.0)
+
+# Every conversion moves each path by 300 mV differential from its reset level.
+# The first one starts from empty pairs and input plates preset by .ic; after
+# that the input cancels the DAC charge, so the pairs only rotate by j.
+INT1_FIRST = 0.25
+INT1_INPUT = {"i": -0.2, "q": -0.2}
+INT2_FIRST = {"i": 0.1, "q": -0.1}
+INT2_INPUT = {"i": -0.2, "q": 0.2}
+
+OUTPUTS = [f"o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side in "pn"]
+
+
+def deck(corner, header, stretch, code):
+    scale = stretch
+    lines = common.includes(corner, header)
+    lines += [".option reltol=1e-4",
+              "vsupply  vdd 0 {vdd}",
+              "vrefp    refp_source 0 {vdd/2+0.2}", "rrefp    refp_source vrefp 20",
+              "vrefn    refn_source 0 {vdd/2-0.2}", "rrefn    refn_source vrefn 20"]
+    for index in (3, 2, 1, 0):
+        lines.append(f"vtrim{index} trim{index} 0 {{{(code >> index) & 1}*vdd}}")
+    lines.append("xtrim trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd 0 trimladder")
+
+    # inputs through 500 ohm, int1 around vcm and int2 around vocm
+    for path in "iq":
+        for side, sign in (("p", 1), ("n", -1)):
+            lines.append(f"vin1{path}{side} in1{path}{side}_source 0 {{vdd/2+{sign * INT1_INPUT[path]}}}")
+            lines.append(f"rin1{path}{side} in1{path}{side}_source in1{path}{side} 500")
+            lines.append(f"vin2{path}{side} in2{path}{side}_source 0 {{vdd/6+{sign * INT2_INPUT[path]}}}")
+            lines.append(f"rin2{path}{side} in2{path}{side}_source in2{path}{side} 500")
+
+    # bits held low on both paths, through kit buffers
+    lines += ["vbits_low bits_low 0 0", "vbits_high bits_high 0 {vdd}",
+              "xbi  bi  bits_low  vdd 0 sg13g2_buf_2", "xbib bib bits_high vdd 0 sg13g2_buf_2",
+              "xbq  bq  bits_low  vdd 0 sg13g2_buf_2", "xbqb bqb bits_high vdd 0 sg13g2_buf_2"]
+
+    # controller signals through the same kit buffers as the top level
+    for name, cell in (("hold1", "buf_1"), ("hold2", "buf_1"), ("st0", "buf_2"), ("st1", "buf_2"), ("st2", "buf_2"),
+                       ("st3", "buf_2"), ("phi_int", "buf_2"), ("samp1_top", "buf_1"), ("samp1_bot", "buf_1"),
+                       ("samp2_top", "buf_1"), ("samp2_bot", "buf_1"), ("cmp_clk", "buf_4")):
+        lines.append(f"xb{name} b_{name} c_{name} vdd 0 sg13g2_{cell}")
+    common_ports = "b_st0 b_st1 b_st2 b_st3 b_phi_int"
+    lines += [
+        f"xint1 in1ip in1in in1qp in1qn o1ip o1in o1qp o1qn bi bib bq bqb b_hold1 {common_ports} b_samp1_top b_samp1_bot",
+        "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint1",
+        "* int1's real load: the next integrator and its comparators",
+        f"xload o1ip o1in o1qp o1qn l2ip l2in l2qp l2qn bi bib bq bqb b_hold2 {common_ports} b_samp2_top b_samp2_bot",
+        "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint2",
+        "xlci l2ip l2in b_cmp_clk lli llib vdd 0 strongarm", "xlcq l2qp l2qn b_cmp_clk llq llqb vdd 0 strongarm",
+        f"xint2 in2ip in2in in2qp in2qn o2ip o2in o2qp o2qn bi bib bq bqb b_hold2 {common_ports} b_samp2_top b_samp2_bot",
+        "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint2",
+        "xci o2ip o2in b_cmp_clk li lib vdd 0 strongarm", "xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm"]
+
+    # controller, every period stretched for the companion run
+    lines += [line.replace("2.5n 50p 50p 2.45n 5n", f"{2.5 * scale}n 50p 50p {5 * scale / 2 - 0.05}n {5 * scale}n")
+              for line in common.controller(corner, di="bits_low", dq="bits_low", reset_ns=RESET_NS * scale)]
+
+    # preset state of the first conversion
+    vocm = corner.vdd / 6
+    lines += common.empty_pairs("xint1", vocm) + common.empty_pairs("xint2", vocm) + common.empty_pairs("xload", vocm)
+    presets = []
+    for path in "iq":
+        for side, sign in (("p", 1), ("n", -1)):
+            presets += [f"v(xint1.xnet.b{path}{side})={corner.vdd / 2 + sign * INT1_FIRST:.6g}",
+                        f"v(xint2.xnet.b{path}{side})={vocm - sign * INT2_FIRST[path]:.6g}",
+                        f"v(xint1.xnet.t{path}{side})=0", f"v(xint2.xnet.t{path}{side})=0",
+                        f"v(xint1.xdac.b{path}{side})={corner.vdd / 2:.6g}", f"v(xint2.xdac.b{path}{side})={corner.vdd / 2:.6g}",
+                        f"v(xint1.xdac.t{path}{side})=0", f"v(xint2.xdac.t{path}{side})=0"]
+    lines.append(".ic " + " ".join(presets))
+
+    stop = (FIRST_NS + CONVERSIONS * 100 + 5) * scale * 1e-9
+    saved = " ".join(f"v({node})" for node in ["c_hold1", *OUTPUTS])
+    lines += [f".tran {0.1 * scale}n {stop:.6g}", f".save {saved}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              f"wrdata settle.txt {saved}", ".endc"]
+    return lines
+
+
+def simulate(corner, temp, stretch, code):
+    name = f"settle_{temp:g}C" + ("_stretched" if stretch > 1 else "")
+    header = corner.header_at(temp)
+    common.run(corner, name, deck(corner, header, stretch, code), minutes=15)
+    (corner.folder / "settle.txt").rename(corner.folder / f"{name}.txt")
+    return waveform.read_table(corner.folder / f"{name}.txt", ["v(c_hold1)", *[f"v({node})" for node in OUTPUTS]])
+
+
+def starts(time, columns, vdd, scale):
+    hold = columns["v(c_hold1)"]
+    found = [time[k] for k in range(1, len(time)) if hold[k - 1] < vdd / 2 <= hold[k]]
+    expected = FIRST_NS * scale * 1e-9
+    if len(found) < CONVERSIONS or abs(found[0] - expected) > 2e-9 * scale:
+        raise waveform.WaveformError(f"the controller started {len(found)} conversions, the first at {found[:1]} s")
+    return found
+
+
+def differential(columns, stage, path):
+    return columns[f"v(o{stage}{path}p)"] - columns[f"v(o{stage}{path}n)"]
+
+
+def figures_at(corner, temp, code):
+    """Worst settling, ringing, reset movement and change-over excursion of int1 and int2 at one temperature."""
+    time, columns = simulate(corner, temp, 1, code)
+    slow_time, slow = simulate(corner, temp, STRETCH, code)
+    begins, slow_begins = starts(time, columns, corner.vdd, 1), starts(slow_time, slow, corner.vdd, STRETCH)
+    settle, ring, reset, excursion = {}, {}, {}, {}
+    for stage, opens in ((1, 65e-9), (2, 50e-9)):
+        for path in "iq":
+            trace, slow_trace = differential(columns, stage, path), differential(slow, stage, path)
+            for conversion in MEASURED:
+                start = begins[conversion]
+                final = waveform.value_at(slow_time, slow_trace, slow_begins[conversion] + (PHASE_NS * STRETCH - 1) * 1e-9)
+                key = f"int{stage}{path}{conversion}"
+                settle[key] = waveform.settling_time(time, trace, start, PHASE_NS * 1e-9, final, TOLERANCE) * 1e9
+                ring[key] = waveform.peak_deviation(time, trace, start + 35e-9, start + 40e-9, final) * 1e3
+            for side in "pn":
+                single = columns[f"v(o{stage}{path}{side})"]
+                for conversion in MEASURED:
+                    start = begins[conversion]
+                    key = f"int{stage}{path}{side}{conversion}"
+                    reset[key] = waveform.peak_to_peak(time, single, start + 95e-9, start + 100e-9) * 1e3
+                    edge = start + opens
+                    before = waveform.value_at(time, single, edge - 0.5e-9)
+                    after = waveform.value_at(time, single, edge + 30e-9)
+                    excursion[key] = waveform.excursion(time, single, edge, edge + 5e-9, before, after) * 1e3
+    return {name: waveform.worst(table) for name, table in
+            (("settle_ns", settle), ("ring_mv", ring), ("reset_ring_mv", reset), ("changeover_mv", excursion))}
+
+
+def main():
+    corner = common.corner()
+    code = common.FIXED_CODE
+    temps = list(dict.fromkeys([corner.temp, *TEMPERATURES]))
+    found = {temp: figures_at(corner, temp, code) for temp in temps}
+    own = found[corner.temp]
+    for name, (value, where) in own.items():
+        print(f"# {name} worst at {where}", file=sys.stderr)
+    cold, hot = found[-20.0]["settle_ns"][0], found[85.0]["settle_ns"][0]
+    common.report({
+        "settle_ns": own["settle_ns"][0], "ring_mv": own["ring_mv"][0], "reset_ring_mv": own["reset_ring_mv"][0],
+        "changeover_mv": own["changeover_mv"][0], "settle_cold_ns": cold, "settle_hot_ns": hot,
+        "yield_pass": float(cold <= SETTLE_LIMIT_NS and hot <= SETTLE_LIMIT_NS), "code": code})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (common.SimulationError, waveform.WaveformError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

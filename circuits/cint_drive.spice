@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* cint_drive.spice    kit-cell switch drivers of one integrator
+* ---------------------------------------------------------------------------
+.subckt cint_drive hold st0 st1 st2 st3 phi_int samp_top samp_bot
++ rst rstb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 phi phib stop sbot sbotb vdd vss
+
+* ---------------------------------------------------------------------------
+* Break-before-make between the pairs and reset
+* ---------------------------------------------------------------------------
+* The cross-coupled NOR pair lets the pairs connect only once reset has
+* fallen, and reset rise only once the pairs are off, one gate apart.
+xholdn    holdn  hold          vdd vss sg13g2_inv_1
+xconn     conn   holdn  reset  vdd vss sg13g2_nor2_1
+xreset    reset  hold   conn   vdd vss sg13g2_nor2_1
+xrst      rst    reset         vdd vss sg13g2_buf_2
+xrstb     rstb   reset         vdd vss sg13g2_inv_2
+
+* ---------------------------------------------------------------------------
+* Swap enables, pair A in mode k and pair B in mode k+1
+* ---------------------------------------------------------------------------
+xca0      ca0    conn   st0    vdd vss sg13g2_and2_1
+xca1      ca1    conn   st1    vdd vss sg13g2_and2_1
+xca2      ca2    conn   st2    vdd vss sg13g2_and2_1
+xca3      ca3    conn   st3    vdd vss sg13g2_and2_1
+xcb0      cb0    conn   st3    vdd vss sg13g2_and2_1
+xcb1      cb1    conn   st0    vdd vss sg13g2_and2_1
+xcb2      cb2    conn   st1    vdd vss sg13g2_and2_1
+xcb3      cb3    conn   st2    vdd vss sg13g2_and2_1
+
+* ---------------------------------------------------------------------------
+* Sampling and integration phases
+* ---------------------------------------------------------------------------
+xphi      phi    phi_int       vdd vss sg13g2_buf_4
+xphib     phib   phi_int       vdd vss sg13g2_inv_4
+xstop     stop   samp_top      vdd vss sg13g2_buf_2
+xsbot     sbot   samp_bot      vdd vss sg13g2_buf_4
+xsbotb    sbotb  samp_bot      vdd vss sg13g2_inv_4
+.ends cint_drive

@@ -1,0 +1,145 @@
+* ---------------------------------------------------------------------------
+* cint_net.spice    complex-integrator capacitor network and swap switches
+* ---------------------------------------------------------------------------
+.subckt cint_net vip vin vqp vqn gip gin gqp gqn oip oin oqp oqn
++ phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vdd vss ns=4 ni=12
+
+* The virtual ground sits at vss, not vcm. A transmission gate at mid-rail is
+* near 100 kohm at ss, 1.08 V and -20 C, so every switch on the virtual ground
+* and on the amplifier outputs is an NMOS near ground.
+
+* Each capacitor is one cap_cmim as long as ns or ni 50 fF units end to end,
+* so its area, and so its mismatch draw, equals that of the unit array. The
+* top plate (PLUS) faces the amplifier input.
+
+* ---------------------------------------------------------------------------
+* Input capacitors
+* ---------------------------------------------------------------------------
+xcsip     tip   bip   cap_cmim  w=5.72u l={ns*5.72u}
+xcsin     tin   bin   cap_cmim  w=5.72u l={ns*5.72u}
+xcsqp     tqp   bqp   cap_cmim  w=5.72u l={ns*5.72u}
+xcsqn     tqn   bqn   cap_cmim  w=5.72u l={ns*5.72u}
+
+* ---------------------------------------------------------------------------
+* Integrating pairs A and B, plates g (amplifier input) and o (output)
+* ---------------------------------------------------------------------------
+xciap     apg   apo   cap_cmim  w=5.72u l={ni*5.72u}
+xcian     ang   ano   cap_cmim  w=5.72u l={ni*5.72u}
+xcibp     bpg   bpo   cap_cmim  w=5.72u l={ni*5.72u}
+xcibn     bng   bno   cap_cmim  w=5.72u l={ni*5.72u}
+
+* ---------------------------------------------------------------------------
+* Top plates on the virtual ground during phi, on vss while sampling
+* ---------------------------------------------------------------------------
+* top-plate switches: 2u NMOS near 0 V, a few hundred ohms
+xnvip     tip   phi    gip   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsip     tip   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvin     tin   phi    gin   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsin     tin   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvqp     tqp   phi    gqp   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsqp     tqp   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvqn     tqn   phi    gqn   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsqn     tqn   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Bottom plates on the input while sampling, shorted in pairs during phi
+* ---------------------------------------------------------------------------
+* The input of int1 sits at vcm, where these gates are weakest, so they
+* are wide. Shorting the pair moves only the differential charge, so the
+* input common mode never reaches the integrators.
+xnbip     bip   sbot   vip   vss sg13_lv_nmos  w=8u   l=0.13u
+xpbip     bip   sbotb  vip   vdd sg13_lv_pmos  w=8u   l=0.13u
+xnbin     bin   sbot   vin   vss sg13_lv_nmos  w=8u   l=0.13u
+xpbin     bin   sbotb  vin   vdd sg13_lv_pmos  w=8u   l=0.13u
+xnxi      bip   phi    bin   vss sg13_lv_nmos  w=8u   l=0.13u
+xpxi      bip   phib   bin   vdd sg13_lv_pmos  w=8u   l=0.13u
+xnbqp     bqp   sbot   vqp   vss sg13_lv_nmos  w=8u   l=0.13u
+xpbqp     bqp   sbotb  vqp   vdd sg13_lv_pmos  w=8u   l=0.13u
+xnbqn     bqn   sbot   vqn   vss sg13_lv_nmos  w=8u   l=0.13u
+xpbqn     bqn   sbotb  vqn   vdd sg13_lv_pmos  w=8u   l=0.13u
+xnxq      bqp   phi    bqn   vss sg13_lv_nmos  w=8u   l=0.13u
+xpxq      bqp   phib   bqn   vdd sg13_lv_pmos  w=8u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Pair A switches, one NMOS per plate and mode
+* ---------------------------------------------------------------------------
+* 4u: plates sit below 0.45 V, where a wide NMOS stays near 1 kohm
+* mode 0, I direct
+xna0pg    apg   ca0    gip   vss sg13_lv_nmos  w=4u   l=0.13u
+xna0po    apo   ca0    oip   vss sg13_lv_nmos  w=4u   l=0.13u
+xna0ng    ang   ca0    gin   vss sg13_lv_nmos  w=4u   l=0.13u
+xna0no    ano   ca0    oin   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 1, Q direct
+xna1pg    apg   ca1    gqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xna1po    apo   ca1    oqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xna1ng    ang   ca1    gqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xna1no    ano   ca1    oqn   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 2, I crossed
+xna2pg    apg   ca2    gin   vss sg13_lv_nmos  w=4u   l=0.13u
+xna2po    apo   ca2    oin   vss sg13_lv_nmos  w=4u   l=0.13u
+xna2ng    ang   ca2    gip   vss sg13_lv_nmos  w=4u   l=0.13u
+xna2no    ano   ca2    oip   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 3, Q crossed
+xna3pg    apg   ca3    gqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xna3po    apo   ca3    oqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xna3ng    ang   ca3    gqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xna3no    ano   ca3    oqp   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Pair B switches, one NMOS per plate and mode
+* ---------------------------------------------------------------------------
+* mode 0, I direct
+xnb0pg    bpg   cb0    gip   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb0po    bpo   cb0    oip   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb0ng    bng   cb0    gin   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb0no    bno   cb0    oin   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 1, Q direct
+xnb1pg    bpg   cb1    gqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb1po    bpo   cb1    oqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb1ng    bng   cb1    gqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb1no    bno   cb1    oqn   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 2, I crossed
+xnb2pg    bpg   cb2    gin   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb2po    bpo   cb2    oin   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb2ng    bng   cb2    gip   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb2no    bno   cb2    oip   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* mode 3, Q crossed
+xnb3pg    bpg   cb3    gqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb3po    bpo   cb3    oqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb3ng    bng   cb3    gqp   vss sg13_lv_nmos  w=4u   l=0.13u
+xnb3no    bno   cb3    oqp   vss sg13_lv_nmos  w=4u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+xwgip     gip   vss   cparasitic  c=6f
+xwoip     oip   vss   cparasitic  c=10f
+xwtip     tip   vss   cparasitic  c=2f
+xwbip     bip   vss   cparasitic  c=3f
+xwgin     gin   vss   cparasitic  c=6f
+xwoin     oin   vss   cparasitic  c=10f
+xwtin     tin   vss   cparasitic  c=2f
+xwbin     bin   vss   cparasitic  c=3f
+xwgqp     gqp   vss   cparasitic  c=6f
+xwoqp     oqp   vss   cparasitic  c=10f
+xwtqp     tqp   vss   cparasitic  c=2f
+xwbqp     bqp   vss   cparasitic  c=3f
+xwgqn     gqn   vss   cparasitic  c=6f
+xwoqn     oqn   vss   cparasitic  c=10f
+xwtqn     tqn   vss   cparasitic  c=2f
+xwbqn     bqn   vss   cparasitic  c=3f
+xwapg     apg   vss   cparasitic  c=3f
+xwapo     apo   vss   cparasitic  c=3f
+xwang     ang   vss   cparasitic  c=3f
+xwano     ano   vss   cparasitic  c=3f
+xwbpg     bpg   vss   cparasitic  c=3f
+xwbpo     bpo   vss   cparasitic  c=3f
+xwbng     bng   vss   cparasitic  c=3f
+xwbno     bno   vss   cparasitic  c=3f
+.ends cint_net

@@ -1,0 +1,59 @@
+* ---------------------------------------------------------------------------
+* qbpdsm.spice    analog top of the quadrature bandpass modulator
+* ---------------------------------------------------------------------------
+.subckt qbpdsm vinip vinin vinqp vinqn vrefp vrefn trim3 trim2 trim1 trim0
++ hold1 hold2 st0 st1 st2 st3 phi_int samp1_top samp1_bot samp2_top samp2_bot
++ cmp_clk di dq vdd vss
+
+* ---------------------------------------------------------------------------
+* Controller inputs, through kit buffers
+* ---------------------------------------------------------------------------
+xbhold1   h1     hold1      vdd vss sg13g2_buf_1
+xbhold2   h2     hold2      vdd vss sg13g2_buf_1
+xbst0     s0     st0        vdd vss sg13g2_buf_2
+xbst1     s1     st1        vdd vss sg13g2_buf_2
+xbst2     s2     st2        vdd vss sg13g2_buf_2
+xbst3     s3     st3        vdd vss sg13g2_buf_2
+xbphi     p      phi_int    vdd vss sg13g2_buf_2
+xbs1t     s1t    samp1_top  vdd vss sg13g2_buf_1
+xbs1b     s1b    samp1_bot  vdd vss sg13g2_buf_1
+xbs2t     s2t    samp2_top  vdd vss sg13g2_buf_1
+xbs2b     s2b    samp2_bot  vdd vss sg13g2_buf_1
+xbclk     clk    cmp_clk    vdd vss sg13g2_buf_4
+
+* ---------------------------------------------------------------------------
+* Integrators
+* ---------------------------------------------------------------------------
+xint1   vinip vinin vinqp vinqn o1ip o1in o1qp o1qn bi bib bq bqb
++       h1 s0 s1 s2 s3 p s1t s1b vrefp vrefn vtgn vtgp vocm vdd vss cint1
+xint2   o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn bi bib bq bqb
++       h2 s0 s1 s2 s3 p s2t s2b vrefp vrefn vtgn vtgp vocm vdd vss cint2
+
+* ---------------------------------------------------------------------------
+* Quantizer and bit buffers
+* ---------------------------------------------------------------------------
+xcmpi     o2ip o2in clk li lib vdd vss strongarm
+xcmpq     o2qp o2qn clk lq lqb vdd vss strongarm
+xbi       bi     li         vdd vss sg13g2_buf_2
+xbib      bib    lib        vdd vss sg13g2_buf_2
+xbq       bq     lq         vdd vss sg13g2_buf_2
+xbqb      bqb    lqb        vdd vss sg13g2_buf_2
+xdi       di     bi         vdd vss sg13g2_buf_1
+xdq       dq     bq         vdd vss sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* Dead-zone trim and output common-mode reference
+* ---------------------------------------------------------------------------
+xtrim     trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd vss trimladder
+
+* ---------------------------------------------------------------------------
+* Wire loads of the long runs
+* ---------------------------------------------------------------------------
+xwvtgn    vtgn   vss  cparasitic c=20f
+xwvtgp    vtgp   vss  cparasitic c=20f
+xwvocm    vocm   vss  cparasitic c=20f
+xwbi      bi     vss  cparasitic c=8f
+xwbib     bib    vss  cparasitic c=8f
+xwbq      bq     vss  cparasitic c=8f
+xwbqb     bqb    vss  cparasitic c=8f
+.ends qbpdsm

@@ -1,0 +1,77 @@
+* ---------------------------------------------------------------------------
+* refdac.spice    reference-switched capacitor feedback DAC
+* ---------------------------------------------------------------------------
+.subckt refdac gip gin gqp gqn di dib dq dqb phi phib stop sbot sbotb
++ vrefp vrefn vdd vss nd=4
+
+* While sampling, the bottom plates of each pair are shorted. They were at
+* vrefp and vrefn, so they meet at vcm by charge sharing and no switch ever
+* has to reach mid-rail from a source. During phi the bit picks the
+* references, each switch being a phase device in series with a bit device.
+
+* ---------------------------------------------------------------------------
+* DAC capacitors, top plate (PLUS) towards the amplifier input
+* ---------------------------------------------------------------------------
+xcdip     tip   bip   cap_cmim  w=5.72u l={nd*5.72u}
+xcdin     tin   bin   cap_cmim  w=5.72u l={nd*5.72u}
+xcdqp     tqp   bqp   cap_cmim  w=5.72u l={nd*5.72u}
+xcdqn     tqn   bqn   cap_cmim  w=5.72u l={nd*5.72u}
+
+* ---------------------------------------------------------------------------
+* Top plates
+* ---------------------------------------------------------------------------
+xnvip     tip   phi    gip   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsip     tip   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvin     tin   phi    gin   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsin     tin   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvqp     tqp   phi    gqp   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsqp     tqp   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnvqn     tqn   phi    gqn   vss sg13_lv_nmos  w=2u   l=0.13u
+xnsqn     tqn   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* I references: bip to vrefp and bin to vrefn when di is high
+* ---------------------------------------------------------------------------
+* series pairs twice as wide as one switch to keep about 1 kohm
+xp1ip     bip   phib   mp1i  vdd sg13_lv_pmos  w=4u   l=0.13u
+xp2ip     mp1i  dib    vrefp vdd sg13_lv_pmos  w=4u   l=0.13u
+xn1ip     bip   phi    mn1i  vss sg13_lv_nmos  w=2u   l=0.13u
+xn2ip     mn1i  dib    vrefn vss sg13_lv_nmos  w=2u   l=0.13u
+xp1in     bin   phib   mp2i  vdd sg13_lv_pmos  w=4u   l=0.13u
+xp2in     mp2i  di     vrefp vdd sg13_lv_pmos  w=4u   l=0.13u
+xn1in     bin   phi    mn2i  vss sg13_lv_nmos  w=2u   l=0.13u
+xn2in     mn2i  di     vrefn vss sg13_lv_nmos  w=2u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Q references: bqp to vrefp and bqn to vrefn when dq is high
+* ---------------------------------------------------------------------------
+xp1qp     bqp   phib   mp1q  vdd sg13_lv_pmos  w=4u   l=0.13u
+xp2qp     mp1q  dqb    vrefp vdd sg13_lv_pmos  w=4u   l=0.13u
+xn1qp     bqp   phi    mn1q  vss sg13_lv_nmos  w=2u   l=0.13u
+xn2qp     mn1q  dqb    vrefn vss sg13_lv_nmos  w=2u   l=0.13u
+xp1qn     bqn   phib   mp2q  vdd sg13_lv_pmos  w=4u   l=0.13u
+xp2qn     mp2q  dq     vrefp vdd sg13_lv_pmos  w=4u   l=0.13u
+xn1qn     bqn   phi    mn2q  vss sg13_lv_nmos  w=2u   l=0.13u
+xn2qn     mn2q  dq     vrefn vss sg13_lv_nmos  w=2u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Bottom-plate equalisation while sampling
+* ---------------------------------------------------------------------------
+* 4u gates: the last millivolts settle through mid-rail, about 25 kohm
+xnei      bip   sbot   bin   vss sg13_lv_nmos  w=4u   l=0.13u
+xpei      bip   sbotb  bin   vdd sg13_lv_pmos  w=4u   l=0.13u
+xneq      bqp   sbot   bqn   vss sg13_lv_nmos  w=4u   l=0.13u
+xpeq      bqp   sbotb  bqn   vdd sg13_lv_pmos  w=4u   l=0.13u
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+xwtip     tip   vss   cparasitic c=2f
+xwtin     tin   vss   cparasitic c=2f
+xwtqp     tqp   vss   cparasitic c=2f
+xwtqn     tqn   vss   cparasitic c=2f
+xwbip     bip   vss   cparasitic c=3f
+xwbin     bin   vss   cparasitic c=3f
+xwbqp     bqp   vss   cparasitic c=3f
+xwbqn     bqn   vss   cparasitic c=3f
+.ends refdac

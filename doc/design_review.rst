@@ -1,0 +1,118 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    review findings of the plan and their cover
+   ---------------------------------------------------------------------------
+
+=======================
+tolmer-iq design review
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. Each finding below is a case that fails, with the fix taken and the
+test or run that covers it. Severity is *blocks* (a row cannot be met as planned), *row* (a row is
+at risk) or *minor*. Where the part that covers a finding is not built yet, the row says so and
+the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With a1 = c1 = -0.5 and a2 = 0.5j, 39% of 256-point records at -6 dBFS read 27 to 30 dB,
+       because bin 64 carries even integers and is either 0 or at least 36 dB below the tone.
+     - blocks
+     - rho = 3 (a1 = 1/3, c1 = -1/2, a2 = j/2). Tone phase 0 and empty pairs at start are fixed
+       for every corner. The modulator bench prints ``closure`` beside ``sndr_db``.
+     - ``modulator.closure`` and ``modulator.sndr_db`` at every corner. The failing share of the
+       model comes with the model bench (pending).
+   * - R2
+     - The a2 term wired as the term added, not the reference subtracted, diverges (|X2| reached
+       487 full scale).
+     - blocks
+     - Plate table of section 2 of the plan, wired inside ``cint2`` (I plates on dQ low, Q plates
+       on dI high).
+     - The swap deck (``swap.rotation_error_mv``) checks every plate's sign over four clocks.
+   * - R3
+     - Pairs opened 5 ns before reset, so the ring amplifiers ran open loop and railed.
+     - row
+     - Reset and pair connection are complementary through a cross-coupled NOR pair in
+       ``cint_drive``, one gate of break-before-make.
+     - ``settle.changeover_mv`` at every corner.
+   * - R4
+     - A residue taken at one instant picked a ringing code (14) on a non-unimodal curve.
+     - blocks
+     - Residue as the worse of int1 and int2 of the last 5 ns of integration plus reset movement.
+     - Trim search and its tests are not built yet (pending).
+   * - R5
+     - int2's stability was shown nowhere, at about twice int1's loop bandwidth.
+     - row
+     - The settle bench steps int2 with its comparators as load, and every row takes the worse of
+       int1 and int2.
+     - ``settle.settle_ns``, ``ring_mv``, ``reset_ring_mv`` at every corner.
+   * - R6
+     - The yield row averaged per temperature passed with 18 good dies, and one missing value
+       voided it.
+     - row
+     - Each sample is stepped at -20 C and 85 C in one run and ``yield_pass`` is 1 only if both
+       settle. Every run prints finite figures, and a trace that never enters the band reads the
+       phase length.
+     - ``settle.yield_pass`` over 20 samples at ss_cold. ``tests/test_waveform.py`` covers the
+       phase-length rule and both orders of the worst pick. The trim of each sample at 27 C is
+       pending with the trim search.
+   * - R7
+     - The modulator ran at a fixed code while the model used the trimmed one.
+     - row
+     - One trim routine in every corner bench, printing ``code``.
+     - Until the trim search lands, every bench uses code 8 and prints it (pending).
+   * - R8
+     - A bottom-plate edge at 85 ns fell in int1's reset window.
+     - row
+     - No controller output moves on the 35 ns or 95 ns edges. Sampling edges at 60/65 and
+       75/80 ns.
+     - Edge table in ``rtl/ctrl.sv``; ``ring_mv`` and ``reset_ring_mv`` rows. The logic bench that
+       asserts the edges is pending.
+   * - R9
+     - A rectangular 65536-point FFT gave 54.7 to 67 dB over seeds.
+     - row
+     - 4-term Blackman-Harris window, tone bins +-4, noise over the band.
+     - ``tests/test_spectrum.py`` (tone in white noise of known SNR, factor-of-two check). The model
+       bench is pending.
+   * - R10
+     - The whole CI run could take 200 to 240 core-minutes.
+     - row
+     - A 32-clock pilot at tt is timed first and the CPU table is kept in the README.
+     - ``make pilot``; the README's CPU table.
+   * - R11
+     - The controller draws nothing in d_cosim, yet takes 15% to 18% of the power limit.
+     - row
+     - A two-conversion transistor run of the controller's Yosys netlist, added as
+       ``ctrl_power_mw``.
+     - ``modulator.power_mw`` at tt.
+   * - R12
+     - MIM mismatch of 0.1% per unit pair and the X1 peak were misquoted.
+     - minor
+     - Corrected in the plan (0.25% per unit pair).
+     - None needed.
+   * - S1
+     - The trim residue reads internal nodes that no pin of a finished die brings out, so
+       production could not run the search.
+     - blocks
+     - Not fixed yet. The trim search must take a residue that is measurable from the pins (a test
+       mode that brings it out, or a figure computed from dout), and every trimming bench must use
+       that residue.
+     - Pending with the trim search.
+   * - S2
+     - "Final" was undefined, so a 20 ns tail that is 4 mV off at 35 ns could pass against the
+       value at 40 ns.
+     - row
+     - Final is the value at the end of a companion run of the same die and code with every phase
+       stretched eight times.
+     - ``settle.settle_ns``; ``tests/test_waveform.py`` holds the 20 ns tail case.
