@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 LEVELS = ["circuits/cint_drive.spice", "circuits/cint1.spice", "circuits/cint2.spice", "circuits/qbpdsm.spice"]
 FIXED_CODE = 8
+# vocm is tap 9 of the 40-segment trim ladder
+VOCM = 0.225
 
 # the lines of an ngspice log that make its results worthless
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -103,9 +105,9 @@ def controller(corner, di="di", dq="dq", reset_ns=20):
 
 
 def empty_pairs(instance, vocm):
-    """.ic lines that start every integrating pair with no charge beyond the output common mode."""
+    """.ic lines that start every integrating pair with no charge, both plates at vocm."""
     nodes = [f"v({instance}.xnet.{pair}{side}{plate})" for pair in "ab" for side in "pn" for plate in "go"]
-    return [".ic " + " ".join(f"{node}={0 if node.endswith('g)') else vocm}" for node in nodes)]
+    return [".ic " + " ".join(f"{node}={vocm:.6g}" for node in nodes)]
 
 
 # ---------------------------------------------------------------------------

@@ -61,7 +61,7 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None):
               "+ c_hold1 c_hold2 c_st0 c_st1 c_st2 c_st3 c_phi_int c_samp1_top c_samp1_bot c_samp2_top c_samp2_bot",
               "+ c_cmp_clk di dq vdd 0 qbpdsm"]
     lines += common.controller(corner, reset_ns=reset_ns)
-    lines += common.empty_pairs("xdut.xint1", corner.vdd / 6) + common.empty_pairs("xdut.xint2", corner.vdd / 6)
+    lines += common.empty_pairs("xdut.xint1", common.VOCM * corner.vdd) + common.empty_pairs("xdut.xint2", common.VOCM * corner.vdd)
     saved = " ".join(save or ["v(c_hold1)", "v(c_dout_i)", "v(c_dout_q)", "v(vdd)", "v(vrefp)", "v(vrefn)",
                               "i(vsupply)", "i(vrefp)", "i(vrefn)"])
     lines += [f".tran 0.5n {stop:.6g}", f".save {saved}",

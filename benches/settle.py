@@ -9,26 +9,27 @@ from model import waveform
 TOLERANCE = 1e-3
 PHASE_NS = 40.0
 SETTLE_LIMIT_NS = 35.0
-STRETCH = 8
+STRETCH = 4
 FIRST_NS = 32.5
 RESET_NS = 20
 CONVERSIONS = 3
-MEASURED = (1, 2)
 TEMPERATURES = (-20.0, 85.0)
 
-# Every conversion moves each path by 300 mV differential from its reset level.
-# The first one starts from empty pairs and input plates preset by .ic; after
-# that the input cancels the DAC charge, so the pairs only rotate by j.
-INT1_FIRST = 0.25
+# int1 drives int2, and int2 its comparators, so each stage has its real
+# load. The bits stay at dI = dQ = 0. Plates preset by .ic make the first
+# conversion X1 = 0.3 + 0.3j V and X2 = -0.35 - 0.05j V. After it, int1's input
+# cancels its DAC charge, so X1 only rotates by j, and int2 reaches
+# -0.3 - 0.3j V in conversion 1. Every measured output is 300 mV differential
+# per path, reached from its reset level after a real change-over.
+INT1_FIRST = {"i": 0.25, "q": 0.25}
 INT1_INPUT = {"i": -0.2, "q": -0.2}
-INT2_FIRST = {"i": 0.1, "q": -0.1}
-INT2_INPUT = {"i": -0.2, "q": 0.2}
+INT2_FIRST = {"i": -0.15, "q": -0.25}
+MEASURED = {1: (1, 2), 2: (1,)}
 
 OUTPUTS = [f"o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side in "pn"]
 
 
 def deck(corner, header, stretch, code):
-    scale = stretch
     lines = common.includes(corner, header)
     lines += [".option reltol=1e-4",
               "vsupply  vdd 0 {vdd}",
@@ -38,13 +39,11 @@ def deck(corner, header, stretch, code):
         lines.append(f"vtrim{index} trim{index} 0 {{{(code >> index) & 1}*vdd}}")
     lines.append("xtrim trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd 0 trimladder")
 
-    # inputs through 500 ohm, int1 around vcm and int2 around vocm
+    # int1's inputs around vcm through 500 ohm
     for path in "iq":
         for side, sign in (("p", 1), ("n", -1)):
             lines.append(f"vin1{path}{side} in1{path}{side}_source 0 {{vdd/2+{sign * INT1_INPUT[path]}}}")
             lines.append(f"rin1{path}{side} in1{path}{side}_source in1{path}{side} 500")
-            lines.append(f"vin2{path}{side} in2{path}{side}_source 0 {{vdd/6+{sign * INT2_INPUT[path]}}}")
-            lines.append(f"rin2{path}{side} in2{path}{side}_source in2{path}{side} 500")
 
     # bits held low on both paths, through kit buffers
     lines += ["vbits_low bits_low 0 0", "vbits_high bits_high 0 {vdd}",
@@ -60,34 +59,30 @@ def deck(corner, header, stretch, code):
     lines += [
         f"xint1 in1ip in1in in1qp in1qn o1ip o1in o1qp o1qn bi bib bq bqb b_hold1 {common_ports} b_samp1_top b_samp1_bot",
         "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint1",
-        "* int1's real load: the next integrator and its comparators",
-        f"xload o1ip o1in o1qp o1qn l2ip l2in l2qp l2qn bi bib bq bqb b_hold2 {common_ports} b_samp2_top b_samp2_bot",
-        "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint2",
-        "xlci l2ip l2in b_cmp_clk lli llib vdd 0 strongarm", "xlcq l2qp l2qn b_cmp_clk llq llqb vdd 0 strongarm",
-        f"xint2 in2ip in2in in2qp in2qn o2ip o2in o2qp o2qn bi bib bq bqb b_hold2 {common_ports} b_samp2_top b_samp2_bot",
+        f"xint2 o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn bi bib bq bqb b_hold2 {common_ports} b_samp2_top b_samp2_bot",
         "+ vrefp vrefn vtgn vtgp vocm vdd 0 cint2",
         "xci o2ip o2in b_cmp_clk li lib vdd 0 strongarm", "xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm"]
 
     # controller, every period stretched for the companion run
-    lines += [line.replace("2.5n 50p 50p 2.45n 5n", f"{2.5 * scale}n 50p 50p {5 * scale / 2 - 0.05}n {5 * scale}n")
-              for line in common.controller(corner, di="bits_low", dq="bits_low", reset_ns=RESET_NS * scale)]
+    lines += [line.replace("2.5n 50p 50p 2.45n 5n", f"{2.5 * stretch}n 50p 50p {5 * stretch / 2 - 0.05}n {5 * stretch}n")
+              for line in common.controller(corner, di="bits_low", dq="bits_low", reset_ns=RESET_NS * stretch)]
 
     # preset state of the first conversion
-    vocm = corner.vdd / 6
-    lines += common.empty_pairs("xint1", vocm) + common.empty_pairs("xint2", vocm) + common.empty_pairs("xload", vocm)
+    vocm = common.VOCM * corner.vdd
+    lines += common.empty_pairs("xint1", vocm) + common.empty_pairs("xint2", vocm)
     presets = []
     for path in "iq":
         for side, sign in (("p", 1), ("n", -1)):
-            presets += [f"v(xint1.xnet.b{path}{side})={corner.vdd / 2 + sign * INT1_FIRST:.6g}",
-                        f"v(xint2.xnet.b{path}{side})={vocm - sign * INT2_FIRST[path]:.6g}",
-                        f"v(xint1.xnet.t{path}{side})=0", f"v(xint2.xnet.t{path}{side})=0",
-                        f"v(xint1.xdac.b{path}{side})={corner.vdd / 2:.6g}", f"v(xint2.xdac.b{path}{side})={corner.vdd / 2:.6g}",
-                        f"v(xint1.xdac.t{path}{side})=0", f"v(xint2.xdac.t{path}{side})=0"]
+            presets += [f"v(xint1.xnet.b{path}{side})={corner.vdd / 2 + sign * INT1_FIRST[path]:.6g}",
+                        f"v(xint2.xnet.b{path}{side})={vocm + sign * INT2_FIRST[path]:.6g}"]
+            for stage in (1, 2):
+                presets += [f"v(xint{stage}.xnet.t{path}{side})={vocm:.6g}", f"v(xint{stage}.xdac.t{path}{side})={vocm:.6g}",
+                            f"v(xint{stage}.xdac.b{path}{side})={corner.vdd / 2:.6g}"]
     lines.append(".ic " + " ".join(presets))
 
-    stop = (FIRST_NS + CONVERSIONS * 100 + 5) * scale * 1e-9
+    stop = (FIRST_NS + CONVERSIONS * 100 + 5) * stretch * 1e-9
     saved = " ".join(f"v({node})" for node in ["c_hold1", *OUTPUTS])
-    lines += [f".tran {0.1 * scale}n {stop:.6g}", f".save {saved}",
+    lines += [f".tran 0.1n {stop:.6g} 0 {0.2 * stretch}n", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata settle.txt {saved}", ".endc"]
     return lines
@@ -123,7 +118,7 @@ def figures_at(corner, temp, code):
     for stage, opens in ((1, 65e-9), (2, 50e-9)):
         for path in "iq":
             trace, slow_trace = differential(columns, stage, path), differential(slow, stage, path)
-            for conversion in MEASURED:
+            for conversion in MEASURED[stage]:
                 start = begins[conversion]
                 final = waveform.value_at(slow_time, slow_trace, slow_begins[conversion] + (PHASE_NS * STRETCH - 1) * 1e-9)
                 key = f"int{stage}{path}{conversion}"
@@ -131,7 +126,7 @@ def figures_at(corner, temp, code):
                 ring[key] = waveform.peak_deviation(time, trace, start + 35e-9, start + 40e-9, final) * 1e3
             for side in "pn":
                 single = columns[f"v(o{stage}{path}{side})"]
-                for conversion in MEASURED:
+                for conversion in MEASURED[stage]:
                     start = begins[conversion]
                     key = f"int{stage}{path}{side}{conversion}"
                     reset[key] = waveform.peak_to_peak(time, single, start + 95e-9, start + 100e-9) * 1e3
@@ -146,16 +141,17 @@ def figures_at(corner, temp, code):
 def main():
     corner = common.corner()
     code = common.FIXED_CODE
-    temps = list(dict.fromkeys([corner.temp, *TEMPERATURES]))
-    found = {temp: figures_at(corner, temp, code) for temp in temps}
-    own = found[corner.temp]
+    own = figures_at(corner, corner.temp, code)
     for name, (value, where) in own.items():
         print(f"# {name} worst at {where}", file=sys.stderr)
-    cold, hot = found[-20.0]["settle_ns"][0], found[85.0]["settle_ns"][0]
-    common.report({
-        "settle_ns": own["settle_ns"][0], "ring_mv": own["ring_mv"][0], "reset_ring_mv": own["reset_ring_mv"][0],
-        "changeover_mv": own["changeover_mv"][0], "settle_cold_ns": cold, "settle_hot_ns": hot,
-        "yield_pass": float(cold <= SETTLE_LIMIT_NS and hot <= SETTLE_LIMIT_NS), "code": code})
+    figures = {name: value for name, (value, _) in own.items()}
+    if corner.seed:
+        # a mismatch sample counts once, settling at both ends of the range
+        ends = {temp: own if temp == corner.temp else figures_at(corner, temp, code) for temp in TEMPERATURES}
+        cold, hot = ends[-20.0]["settle_ns"][0], ends[85.0]["settle_ns"][0]
+        figures |= {"settle_cold_ns": cold, "settle_hot_ns": hot,
+                    "yield_pass": float(cold <= SETTLE_LIMIT_NS and hot <= SETTLE_LIMIT_NS)}
+    common.report(figures | {"code": code})
 
 
 if __name__ == "__main__":

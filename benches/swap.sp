@@ -37,13 +37,13 @@ vin1qp   s1qp 0 {vdd/2+0.1}
 rin1qp   s1qp in1qp 500
 vin1qn   s1qn 0 {vdd/2-0.1}
 rin1qn   s1qn in1qn 500
-vin2ip   s2ip 0 {vdd/6+0.15}
+vin2ip   s2ip 0 {0.225*vdd+0.15}
 rin2ip   s2ip in2ip 500
-vin2in   s2in 0 {vdd/6-0.15}
+vin2in   s2in 0 {0.225*vdd-0.15}
 rin2in   s2in in2in 500
-vin2qp   s2qp 0 {vdd/6+0.15}
+vin2qp   s2qp 0 {0.225*vdd+0.15}
 rin2qp   s2qp in2qp 500
-vin2qn   s2qn 0 {vdd/6-0.15}
+vin2qn   s2qn 0 {0.225*vdd-0.15}
 rin2qn   s2qn in2qn 500
 
 * ---------------------------------------------------------------------------
@@ -102,16 +102,16 @@ xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm
 * Known start: empty pairs, preset input plates, equalised DAC plates
 * ---------------------------------------------------------------------------
 * int1 plates hold -0.3 + 0.3j V and int2's (after its crossing) 0.1j V
-.ic v(xint1.xnet.apg)=0 v(xint1.xnet.ang)=0 v(xint1.xnet.bpg)=0 v(xint1.xnet.bng)=0
-+ v(xint1.xnet.apo)={vdd/6} v(xint1.xnet.ano)={vdd/6} v(xint1.xnet.bpo)={vdd/6} v(xint1.xnet.bno)={vdd/6}
-+ v(xint1.xnet.tip)=0 v(xint1.xdac.tip)=0 v(xint1.xnet.tin)=0 v(xint1.xdac.tin)=0 v(xint1.xnet.tqp)=0 v(xint1.xdac.tqp)=0 v(xint1.xnet.tqn)=0 v(xint1.xdac.tqn)=0
+.ic v(xint1.xnet.apg)={0.225*vdd} v(xint1.xnet.ang)={0.225*vdd} v(xint1.xnet.bpg)={0.225*vdd} v(xint1.xnet.bng)={0.225*vdd}
++ v(xint1.xnet.apo)={0.225*vdd} v(xint1.xnet.ano)={0.225*vdd} v(xint1.xnet.bpo)={0.225*vdd} v(xint1.xnet.bno)={0.225*vdd}
++ v(xint1.xnet.tip)={0.225*vdd} v(xint1.xdac.tip)={0.225*vdd} v(xint1.xnet.tin)={0.225*vdd} v(xint1.xdac.tin)={0.225*vdd} v(xint1.xnet.tqp)={0.225*vdd} v(xint1.xdac.tqp)={0.225*vdd} v(xint1.xnet.tqn)={0.225*vdd} v(xint1.xdac.tqn)={0.225*vdd}
 + v(xint1.xdac.bip)={vdd/2} v(xint1.xdac.bin)={vdd/2} v(xint1.xdac.bqp)={vdd/2} v(xint1.xdac.bqn)={vdd/2}
-+ v(xint2.xnet.apg)=0 v(xint2.xnet.ang)=0 v(xint2.xnet.bpg)=0 v(xint2.xnet.bng)=0
-+ v(xint2.xnet.apo)={vdd/6} v(xint2.xnet.ano)={vdd/6} v(xint2.xnet.bpo)={vdd/6} v(xint2.xnet.bno)={vdd/6}
-+ v(xint2.xnet.tip)=0 v(xint2.xdac.tip)=0 v(xint2.xnet.tin)=0 v(xint2.xdac.tin)=0 v(xint2.xnet.tqp)=0 v(xint2.xdac.tqp)=0 v(xint2.xnet.tqn)=0 v(xint2.xdac.tqn)=0
++ v(xint2.xnet.apg)={0.225*vdd} v(xint2.xnet.ang)={0.225*vdd} v(xint2.xnet.bpg)={0.225*vdd} v(xint2.xnet.bng)={0.225*vdd}
++ v(xint2.xnet.apo)={0.225*vdd} v(xint2.xnet.ano)={0.225*vdd} v(xint2.xnet.bpo)={0.225*vdd} v(xint2.xnet.bno)={0.225*vdd}
++ v(xint2.xnet.tip)={0.225*vdd} v(xint2.xdac.tip)={0.225*vdd} v(xint2.xnet.tin)={0.225*vdd} v(xint2.xdac.tin)={0.225*vdd} v(xint2.xnet.tqp)={0.225*vdd} v(xint2.xdac.tqp)={0.225*vdd} v(xint2.xnet.tqn)={0.225*vdd} v(xint2.xdac.tqn)={0.225*vdd}
 + v(xint2.xdac.bip)={vdd/2} v(xint2.xdac.bin)={vdd/2} v(xint2.xdac.bqp)={vdd/2} v(xint2.xdac.bqn)={vdd/2}
 + v(xint1.xnet.bip)={vdd/2-0.15} v(xint1.xnet.bin)={vdd/2+0.15} v(xint1.xnet.bqp)={vdd/2+0.15} v(xint1.xnet.bqn)={vdd/2-0.15}
-+ v(xint2.xnet.bip)={vdd/6} v(xint2.xnet.bin)={vdd/6} v(xint2.xnet.bqp)={vdd/6+0.05} v(xint2.xnet.bqn)={vdd/6-0.05}
++ v(xint2.xnet.bip)={0.225*vdd} v(xint2.xnet.bin)={0.225*vdd} v(xint2.xnet.bqp)={0.225*vdd+0.05} v(xint2.xnet.bqn)={0.225*vdd-0.05}
 
 * ---------------------------------------------------------------------------
 * Outputs 35 ns into each conversion against the ideal loop
@@ -121,42 +121,46 @@ xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm
 *   n = 1:  X1 = -0.16667 -0.30000j   X2 = +0.20000 -0.15000j
 *   n = 2:  X1 = +0.10000 -0.23333j   X2 = +0.20000 -0.15000j
 *   n = 3:  X1 = +0.30000 +0.30000j   X2 = -0.20000 +0.25000j
-.tran 0.1n 400n
+.tran 0.2n 400n
 .option reltol=1e-4
 .control
 run
+let d1i = v(o1ip) - v(o1in)
+let d1q = v(o1qp) - v(o1qn)
+let d2i = v(o2ip) - v(o2in)
+let d2q = v(o2qp) - v(o2qn)
 let worst = 0
-meas tran x1i0 find v(o1ip,o1in) at=67.5n
+meas tran x1i0 find d1i at=67.5n
 let worst = max(worst, abs(x1i0 - (-0.23333)))
-meas tran x1q0 find v(o1qp,o1qn) at=67.5n
+meas tran x1q0 find d1q at=67.5n
 let worst = max(worst, abs(x1q0 - (0.23333)))
-meas tran x2i0 find v(o2ip,o2in) at=67.5n
+meas tran x2i0 find d2i at=67.5n
 let worst = max(worst, abs(x2i0 - (-0.20000)))
-meas tran x2q0 find v(o2qp,o2qn) at=67.5n
+meas tran x2q0 find d2q at=67.5n
 let worst = max(worst, abs(x2q0 - (-0.15000)))
-meas tran x1i1 find v(o1ip,o1in) at=167.5n
+meas tran x1i1 find d1i at=167.5n
 let worst = max(worst, abs(x1i1 - (-0.16667)))
-meas tran x1q1 find v(o1qp,o1qn) at=167.5n
+meas tran x1q1 find d1q at=167.5n
 let worst = max(worst, abs(x1q1 - (-0.30000)))
-meas tran x2i1 find v(o2ip,o2in) at=167.5n
+meas tran x2i1 find d2i at=167.5n
 let worst = max(worst, abs(x2i1 - (0.20000)))
-meas tran x2q1 find v(o2qp,o2qn) at=167.5n
+meas tran x2q1 find d2q at=167.5n
 let worst = max(worst, abs(x2q1 - (-0.15000)))
-meas tran x1i2 find v(o1ip,o1in) at=267.5n
+meas tran x1i2 find d1i at=267.5n
 let worst = max(worst, abs(x1i2 - (0.10000)))
-meas tran x1q2 find v(o1qp,o1qn) at=267.5n
+meas tran x1q2 find d1q at=267.5n
 let worst = max(worst, abs(x1q2 - (-0.23333)))
-meas tran x2i2 find v(o2ip,o2in) at=267.5n
+meas tran x2i2 find d2i at=267.5n
 let worst = max(worst, abs(x2i2 - (0.20000)))
-meas tran x2q2 find v(o2qp,o2qn) at=267.5n
+meas tran x2q2 find d2q at=267.5n
 let worst = max(worst, abs(x2q2 - (-0.15000)))
-meas tran x1i3 find v(o1ip,o1in) at=367.5n
+meas tran x1i3 find d1i at=367.5n
 let worst = max(worst, abs(x1i3 - (0.30000)))
-meas tran x1q3 find v(o1qp,o1qn) at=367.5n
+meas tran x1q3 find d1q at=367.5n
 let worst = max(worst, abs(x1q3 - (0.30000)))
-meas tran x2i3 find v(o2ip,o2in) at=367.5n
+meas tran x2i3 find d2i at=367.5n
 let worst = max(worst, abs(x2i3 - (-0.20000)))
-meas tran x2q3 find v(o2qp,o2qn) at=367.5n
+meas tran x2q3 find d2q at=367.5n
 let worst = max(worst, abs(x2q3 - (0.25000)))
 let rotation_error_mv = worst * 1000
 echo "rotation_error_mv = $&rotation_error_mv"

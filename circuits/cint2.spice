@@ -10,9 +10,9 @@ xdrive  hold st0 st1 st2 st3 phi_int samp_top samp_bot rst rstb
 * int1's outputs are sampled crossed (c1 < 0). The I plates take vrefp on the
 * + side when dQ is low and the Q plates when dI is high (a2 = j/2).
 xnet    vin vip vqn vqp gip gin gqp gqn oip oin oqp oqn phi phib stop sbot sbotb
-+       ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vdd vss cint_net ns=2 ni=4
++       ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vocm vdd vss cint_net ns=2 ni=4
 
-xdac    gip gin gqp gqn dqb dq di dib phi phib stop sbot sbotb vrefp vrefn vdd vss
+xdac    gip gin gqp gqn dqb dq di dib phi phib stop sbot sbotb vrefp vrefn vocm vdd vss
 +       refdac nd=2
 
 xampi   gip gin oip oin vtgn vtgp vocm rst rstb vdd vss ringamp

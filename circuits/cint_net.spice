@@ -2,11 +2,11 @@
 * cint_net.spice    complex-integrator capacitor network and swap switches
 * ---------------------------------------------------------------------------
 .subckt cint_net vip vin vqp vqn gip gin gqp gqn oip oin oqp oqn
-+ phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vdd vss ns=4 ni=12
++ phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vocm vdd vss ns=4 ni=12
 
-* The virtual ground sits at vss, not vcm. A transmission gate at mid-rail is
-* near 100 kohm at ss, 1.08 V and -20 C, so every switch on the virtual ground
-* and on the amplifier outputs is an NMOS near ground.
+* The virtual ground and the outputs sit at vocm, about vdd/6, not at vcm. A
+* transmission gate at mid-rail is near 100 kohm at ss, 1.08 V and -20 C, so
+* every switch on the virtual ground and on the outputs is an NMOS near ground.
 
 * Each capacitor is one cap_cmim as long as ns or ni 50 fF units end to end,
 * so its area, and so its mismatch draw, equals that of the unit array. The
@@ -29,17 +29,17 @@ xcibp     bpg   bpo   cap_cmim  w=5.72u l={ni*5.72u}
 xcibn     bng   bno   cap_cmim  w=5.72u l={ni*5.72u}
 
 * ---------------------------------------------------------------------------
-* Top plates on the virtual ground during phi, on vss while sampling
+* Top plates on the virtual ground during phi, on vocm while sampling
 * ---------------------------------------------------------------------------
-* top-plate switches: 2u NMOS near 0 V, a few hundred ohms
+* top-plate switches: NMOS at vocm, where they have most of the supply as drive
 xnvip     tip   phi    gip   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsip     tip   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsip     tip   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvin     tin   phi    gin   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsin     tin   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsin     tin   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvqp     tqp   phi    gqp   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsqp     tqp   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsqp     tqp   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvqn     tqn   phi    gqn   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsqn     tqn   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsqn     tqn   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 
 * ---------------------------------------------------------------------------
 * Bottom plates on the input while sampling, shorted in pairs during phi
@@ -63,7 +63,7 @@ xpxq      bqp   phib   bqn   vdd sg13_lv_pmos  w=8u   l=0.13u
 * ---------------------------------------------------------------------------
 * Pair A switches, one NMOS per plate and mode
 * ---------------------------------------------------------------------------
-* 4u: plates sit below 0.45 V, where a wide NMOS stays near 1 kohm
+* 4u: the plates stay below about 0.45 V, where a wide NMOS still conducts well
 * mode 0, I direct
 xna0pg    apg   ca0    gip   vss sg13_lv_nmos  w=4u   l=0.13u
 xna0po    apo   ca0    oip   vss sg13_lv_nmos  w=4u   l=0.13u

@@ -2,7 +2,7 @@
 * refdac.spice    reference-switched capacitor feedback DAC
 * ---------------------------------------------------------------------------
 .subckt refdac gip gin gqp gqn di dib dq dqb phi phib stop sbot sbotb
-+ vrefp vrefn vdd vss nd=4
++ vrefp vrefn vocm vdd vss nd=4
 
 * While sampling, the bottom plates of each pair are shorted. They were at
 * vrefp and vrefn, so they meet at vcm by charge sharing and no switch ever
@@ -21,18 +21,18 @@ xcdqn     tqn   bqn   cap_cmim  w=5.72u l={nd*5.72u}
 * Top plates
 * ---------------------------------------------------------------------------
 xnvip     tip   phi    gip   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsip     tip   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsip     tip   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvin     tin   phi    gin   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsin     tin   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsin     tin   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvqp     tqp   phi    gqp   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsqp     tqp   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsqp     tqp   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 xnvqn     tqn   phi    gqn   vss sg13_lv_nmos  w=2u   l=0.13u
-xnsqn     tqn   stop   vss   vss sg13_lv_nmos  w=1u   l=0.13u
+xnsqn     tqn   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 
 * ---------------------------------------------------------------------------
 * I references: bip to vrefp and bin to vrefn when di is high
 * ---------------------------------------------------------------------------
-* series pairs twice as wide as one switch to keep about 1 kohm
+* each device of a series pair is twice as wide as a single switch
 xp1ip     bip   phib   mp1i  vdd sg13_lv_pmos  w=4u   l=0.13u
 xp2ip     mp1i  dib    vrefp vdd sg13_lv_pmos  w=4u   l=0.13u
 xn1ip     bip   phi    mn1i  vss sg13_lv_nmos  w=2u   l=0.13u
@@ -57,7 +57,7 @@ xn2qn     mn2q  dq     vrefn vss sg13_lv_nmos  w=2u   l=0.13u
 * ---------------------------------------------------------------------------
 * Bottom-plate equalisation while sampling
 * ---------------------------------------------------------------------------
-* 4u gates: the last millivolts settle through mid-rail, about 25 kohm
+* wide gates, because the last millivolts settle through mid-rail
 xnei      bip   sbot   bin   vss sg13_lv_nmos  w=4u   l=0.13u
 xpei      bip   sbotb  bin   vdd sg13_lv_pmos  w=4u   l=0.13u
 xneq      bqp   sbot   bqn   vss sg13_lv_nmos  w=4u   l=0.13u
