@@ -2,6 +2,7 @@
 # Makefile    build, benches and sign-off of tolmer-iq
 # ---------------------------------------------------------------------------
 CONFIG   := signoff/tolmer_iq.toml
+LONG     := benches/typical.toml
 PYTHON   ?= python3
 BUILD    := build
 CTRL     := $(BUILD)/ctrl
@@ -38,13 +39,13 @@ signoff: build
 # Specification jobs
 # ---------------------------------------------------------------------------
 typical: build
-	signoff sim $(CONFIG) modulator --corner tt
+	signoff sim $(LONG) modulator --corner tt
 
 pilot: build
-	MODULATOR_CLOCKS=32 signoff sim $(CONFIG) modulator --corner tt
+	MODULATOR_CLOCKS=32 signoff sim $(LONG) modulator --corner tt
 
 corners: build
-	signoff sim $(CONFIG) modulator
+	signoff sim $(LONG) modulator
 
 layout mc trim:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -18,8 +18,9 @@ FIXED_CODE = 8
 VOCM = 0.225
 
 # the lines of an ngspice log that make its results worthless
+# ('Warning: singular matrix' during gmin stepping is not among them)
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                     r"no such (vector|command)|unable to open|singular matrix|could not find")
+                     r"no such (vector|command)|unable to open|could not find a valid")
 
 
 class SimulationError(RuntimeError):
@@ -135,3 +136,13 @@ def report(figures):
     """Print each figure as 'name = value', the only lines of that form a bench prints."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def entry(main, name):
+    """Run a bench; a failed simulation or a bad record exits non-zero with its reason on stderr."""
+    from model import spectrum, waveform
+    try:
+        main()
+    except (SimulationError, waveform.WaveformError, spectrum.RecordError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

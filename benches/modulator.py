@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # modulator.py    whole transistor-level modulator over 288 clocks
 # ---------------------------------------------------------------------------
-import math
 import os
 import subprocess
 import sys
@@ -38,7 +37,7 @@ def ramped(level, ramp):
     return f"{{{level}}}" if not ramp else f"pwl(0 0 {ramp:.6g} {{{level}}})"
 
 
-def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None):
+def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="waves.txt"):
     """The modulator with its controller; with a ramp, the supply, references and quiet inputs rise from 0."""
     stop = (reset_ns + FIRST_NS - RESET_NS + (clocks + 1) * 100) * 1e-9
     lines = common.includes(corner)
@@ -66,7 +65,7 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None):
                               "i(vsupply)", "i(vrefp)", "i(vrefn)"])
     lines += [f".tran 0.5n {stop:.6g}", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-              f"wrdata waves.txt {saved}", ".endc"]
+              f"wrdata {table} {saved}", ".endc"]
     return lines
 
 
@@ -89,8 +88,7 @@ def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
     code = common.FIXED_CODE
-    common.run(corner, "modulator", deck(corner, clocks, code), minutes=95)
-    (corner.folder / "waves.txt").rename(corner.folder / "modulator.txt")
+    common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=95)
     names = ["v(c_hold1)", "v(c_dout_i)", "v(c_dout_q)", "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
     time, trace = waveform.read_table(corner.folder / "modulator.txt", names)
     starts = conversion_starts(time, trace["v(c_hold1)"], corner.vdd)
@@ -115,8 +113,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (common.SimulationError, waveform.WaveformError, spectrum.RecordError) as error:
-        print(f"modulator: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.entry(main, "modulator")

@@ -13,7 +13,6 @@ STRETCH = 4
 FIRST_NS = 32.5
 RESET_NS = 20
 CONVERSIONS = 3
-TEMPERATURES = (-20.0, 85.0)
 
 # int1 drives int2, and int2 its comparators, so each stage has its real
 # load. The bits stay at dI = dQ = 0. Plates preset by .ic make the first
@@ -88,12 +87,19 @@ def deck(corner, header, stretch, code):
     return lines
 
 
+_RUNS = {}
+
+
 def simulate(corner, temp, stretch, code):
-    name = f"settle_{temp:g}C" + ("_stretched" if stretch > 1 else "")
-    header = corner.header_at(temp)
-    common.run(corner, name, deck(corner, header, stretch, code), minutes=15)
-    (corner.folder / "settle.txt").rename(corner.folder / f"{name}.txt")
-    return waveform.read_table(corner.folder / f"{name}.txt", ["v(c_hold1)", *[f"v({node})" for node in OUTPUTS]])
+    """One run of the chain, kept so that a later request for the same run reads it again."""
+    key = (temp, stretch, code)
+    if key not in _RUNS:
+        name = f"settle_{temp:g}C" + ("_stretched" if stretch > 1 else "")
+        header = corner.header_at(temp)
+        common.run(corner, name, deck(corner, header, stretch, code), minutes=15)
+        (corner.folder / "settle.txt").rename(corner.folder / f"{name}.txt")
+        _RUNS[key] = waveform.read_table(corner.folder / f"{name}.txt", ["v(c_hold1)", *[f"v({node})" for node in OUTPUTS]])
+    return _RUNS[key]
 
 
 def starts(time, columns, vdd, scale):
@@ -109,54 +115,86 @@ def differential(columns, stage, path):
     return columns[f"v(o{stage}{path}p)"] - columns[f"v(o{stage}{path}n)"]
 
 
+def measured_traces(columns):
+    for stage in (1, 2):
+        for path in "iq":
+            yield stage, path, differential(columns, stage, path)
+
+
+def late_movement(corner, temp, code):
+    """The largest peak-to-peak movement of any path in 35 to 40 ns of a measured conversion.
+
+    A trace that moves by more than twice the tolerance there lies within 1 mV of
+    no single value, so it has not settled by 35 ns whatever its final value.
+    """
+    time, columns = simulate(corner, temp, 1, code)
+    begins = starts(time, columns, corner.vdd, 1)
+    return max(waveform.peak_to_peak(time, trace, begins[conversion] + 35e-9, begins[conversion] + 40e-9)
+               for stage, path, trace in measured_traces(columns) for conversion in MEASURED[stage])
+
+
 def figures_at(corner, temp, code):
     """Worst settling, ringing, reset movement and change-over excursion of int1 and int2 at one temperature."""
     time, columns = simulate(corner, temp, 1, code)
     slow_time, slow = simulate(corner, temp, STRETCH, code)
     begins, slow_begins = starts(time, columns, corner.vdd, 1), starts(slow_time, slow, corner.vdd, STRETCH)
     settle, ring, reset, excursion = {}, {}, {}, {}
-    for stage, opens in ((1, 65e-9), (2, 50e-9)):
-        for path in "iq":
-            trace, slow_trace = differential(columns, stage, path), differential(slow, stage, path)
+    for stage, path, trace in measured_traces(columns):
+        slow_trace = differential(slow, stage, path)
+        for conversion in MEASURED[stage]:
+            start = begins[conversion]
+            final = waveform.value_at(slow_time, slow_trace, slow_begins[conversion] + (PHASE_NS * STRETCH - 1) * 1e-9)
+            key = f"int{stage}{path}{conversion}"
+            settle[key] = waveform.settling_time(time, trace, start, PHASE_NS * 1e-9, final, TOLERANCE) * 1e9
+            ring[key] = waveform.peak_deviation(time, trace, start + 35e-9, start + 40e-9, final) * 1e3
+        opens = 65e-9 if stage == 1 else 50e-9
+        for side in "pn":
+            single = columns[f"v(o{stage}{path}{side})"]
             for conversion in MEASURED[stage]:
                 start = begins[conversion]
-                final = waveform.value_at(slow_time, slow_trace, slow_begins[conversion] + (PHASE_NS * STRETCH - 1) * 1e-9)
-                key = f"int{stage}{path}{conversion}"
-                settle[key] = waveform.settling_time(time, trace, start, PHASE_NS * 1e-9, final, TOLERANCE) * 1e9
-                ring[key] = waveform.peak_deviation(time, trace, start + 35e-9, start + 40e-9, final) * 1e3
-            for side in "pn":
-                single = columns[f"v(o{stage}{path}{side})"]
-                for conversion in MEASURED[stage]:
-                    start = begins[conversion]
-                    key = f"int{stage}{path}{side}{conversion}"
-                    reset[key] = waveform.peak_to_peak(time, single, start + 95e-9, start + 100e-9) * 1e3
-                    edge = start + opens
-                    before = waveform.value_at(time, single, edge - 0.5e-9)
-                    after = waveform.value_at(time, single, edge + 30e-9)
-                    excursion[key] = waveform.excursion(time, single, edge, edge + 5e-9, before, after) * 1e3
+                key = f"int{stage}{path}{side}{conversion}"
+                reset[key] = waveform.peak_to_peak(time, single, start + 95e-9, start + 100e-9) * 1e3
+                edge = start + opens
+                before = waveform.value_at(time, single, edge - 0.5e-9)
+                after = waveform.value_at(time, single, edge + 30e-9)
+                excursion[key] = waveform.excursion(time, single, edge, edge + 5e-9, before, after) * 1e3
     return {name: waveform.worst(table) for name, table in
             (("settle_ns", settle), ("ring_mv", ring), ("reset_ring_mv", reset), ("changeover_mv", excursion))}
+
+
+def sample_settling(corner, temp, code):
+    """Settling of one mismatch sample at one temperature, and its late movement in mV.
+
+    Where the late movement alone shows that the sample misses, the companion
+    run is skipped and the settling reads the phase length.
+    """
+    moving = late_movement(corner, temp, code)
+    if moving > 2 * TOLERANCE:
+        return PHASE_NS, moving * 1e3
+    return figures_at(corner, temp, code)["settle_ns"][0], moving * 1e3
 
 
 def main():
     corner = common.corner()
     code = common.FIXED_CODE
+    if corner.seed:
+        # A sample counts once: it must settle at both ends of the range, so a
+        # failure at -20 C decides it without the run at 85 C.
+        cold, cold_moving = sample_settling(corner, -20.0, code)
+        figures = {"settle_cold_ns": cold, "late_move_cold_mv": cold_moving}
+        passed = cold <= SETTLE_LIMIT_NS
+        if passed:
+            hot, hot_moving = sample_settling(corner, 85.0, code)
+            figures |= {"settle_hot_ns": hot, "late_move_hot_mv": hot_moving}
+            passed = hot <= SETTLE_LIMIT_NS
+        figures["yield_pass"] = float(passed)
+        common.report(figures | {"code": code})
+        return
     own = figures_at(corner, corner.temp, code)
     for name, (value, where) in own.items():
         print(f"# {name} worst at {where}", file=sys.stderr)
-    figures = {name: value for name, (value, _) in own.items()}
-    if corner.seed:
-        # a mismatch sample counts once, settling at both ends of the range
-        ends = {temp: own if temp == corner.temp else figures_at(corner, temp, code) for temp in TEMPERATURES}
-        cold, hot = ends[-20.0]["settle_ns"][0], ends[85.0]["settle_ns"][0]
-        figures |= {"settle_cold_ns": cold, "settle_hot_ns": hot,
-                    "yield_pass": float(cold <= SETTLE_LIMIT_NS and hot <= SETTLE_LIMIT_NS)}
-    common.report(figures | {"code": code})
+    common.report({name: value for name, (value, _) in own.items()} | {"code": code})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (common.SimulationError, waveform.WaveformError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.entry(main, "settle")

@@ -9,7 +9,7 @@ xckp   clkb clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives the tail an
 xckn   clkb clk  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ half the pmos, balanced edges
 
 * input pair and tail
-xtail  tail clkb vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ narrow to slow the tail edge and the kickback
+xtail  tail clkb vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ narrow, slows the tail edge and so the kickback
 xinp   fp   inp  tail vdd sg13_lv_pmos w=4u   l=0.4u  ng=4  $ 1.6 um2 puts the pair sigma near 2.5 mV
 xinn   fn   inn  tail vdd sg13_lv_pmos w=4u   l=0.4u  ng=4  $ matched to xinp
 
@@ -37,7 +37,7 @@ xbnn   lnb  ln   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ mirror of xbnp
 * SR latch, set low on lnb (inp above inn) or lpb
 xsp1   outp lnb  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives one buf_2 and one inv_2
 xsp2   outp outn vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ same as xsp1
-xsn1   outp lnb  mp   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ stack of two, so twice the pmos drive
+xsn1   outp lnb  mp   vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ two in series match one pmos pull-up
 xsn2   mp   outn vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ same as xsn1
 xsp3   outn lpb  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ mirror of xsp1
 xsp4   outn outp vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ mirror of xsp2

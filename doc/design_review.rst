@@ -116,3 +116,29 @@ the part stands in ``signoff/pending``.
      - Final is the value at the end of a companion run of the same die and code with every phase
        stretched eight times.
      - ``settle.settle_ns``; ``tests/test_waveform.py`` holds the 20 ns tail case.
+
+2 Changes made after the review
+===============================
+
+The circuit showed one fault of the plan that the review did not find. The change below moves
+the architecture, so it needs a review of its own, which is pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - A 1u/1u transmission gate at vcm (0.54 V) measured about 100 kohm at ss, 1.08 V, -20 C,
+       so a 600 fF pair behind it has a 60 ns time constant against the 35 ns budget.
+     - blocks
+     - Virtual grounds, sampling top plates and amplifier outputs at vocm (0.225 vdd, a tap of
+       the trim ladder) with NMOS switches. Input plates shorted in pairs while integrating, and
+       a DAC with its own capacitors whose plates meet at vcm by charge sharing. PMOS-input
+       comparator.
+     - The swap deck at every corner (signs and rotation right at all four), the settle bench.
+       The independent review of the change is pending.

@@ -96,6 +96,16 @@ def excursion(time, values, start, stop, before, after):
     return float(max(0.0, trace.max() - high, low - trace.min()))
 
 
+def settled_from(times, unsettled):
+    """The first time after which no flagged instant follows, or None if the last one is flagged."""
+    if len(times) != len(unsettled) or not len(times):
+        raise WaveformError("settling flags and their times differ in number or are empty")
+    if unsettled[-1]:
+        return None
+    last = max([index for index, flag in enumerate(unsettled) if flag], default=-1)
+    return times[last + 1]
+
+
 # ---------------------------------------------------------------------------
 # Power
 # ---------------------------------------------------------------------------

@@ -79,3 +79,12 @@ def test_missing_or_garbled_table_fails(tmp_path):
         waveform.read_table(bad, ["v(a)"])
     with pytest.raises(waveform.WaveformError):
         waveform.window(time, columns["v(a)"], 0, 5e-9)
+
+
+def test_settled_from_takes_the_last_flag():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert waveform.settled_from(times, [True, False, True, False, False]) == 3.0
+    assert waveform.settled_from(times, [False, False, False, False, False]) == 0.0
+    assert waveform.settled_from(times, [False, False, False, False, True]) is None
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled_from(times, [False, True])

@@ -16,5 +16,5 @@ hysteresis of several mV.
 
 An inverter with small devices now sits between each latch node and the SR latch. Both
 inverters are in the same state when the strobe starts, so the latch nodes see equal loads
-whatever bit is held. The offset ramps of the characterisation bench now show a hysteresis
-below 0.1 mV, which is within the 0.4 mV step of the ramp.
+whatever bit is held. The offset ramps of the characterisation bench now show at most 0.3 mV
+between the rising and falling trip points, less than one 0.4 mV step of the ramp.

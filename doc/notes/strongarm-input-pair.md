@@ -6,7 +6,7 @@
 ## What changed
 
 The first cut had an NMOS input pair for an input common mode of 0.45 V to 0.8 V. It met
-the decision and delay rows at tt, and five mismatch samples gave offsets between -0.4 mV and
+the decision and delay rows at tt, and three mismatch samples gave offsets between -0.4 mV and
 3.6 mV. The integrators then moved their outputs to vocm (about vdd/6), so the comparator
 inputs now sit between about 0.1 V and 0.35 V. An NMOS pair has no headroom there at ss, 1.08 V
 and -20 C.

@@ -1,0 +1,101 @@
+<!-- ---------------------------------------------------------------------------
+     datasheet.md    tolmer-iq datasheet
+---------------------------------------------------------------------------- -->
+# tolmer-iq: quadrature bandpass delta-sigma modulator
+
+## 1 Description
+
+tolmer-iq is a second-order quadrature bandpass delta-sigma modulator for the sense channel of a
+MEMS gyroscope, built as a hard macro on IHP SG13G2 with sg13_lv devices, cap_cmim and rppd. It
+samples at fs = 10 MS/s from a 200 MHz master clock and converts a complex band of 156.25 kHz
+centred at fs/4, so the complex oversampling ratio is 64. The supply range is 1.08 V to 1.32 V
+and the temperature range -20 C to 85 C.
+
+## 2 Loop
+
+The loop is two cascaded complex integrators with a 1-bit quantizer on each path. In units of
+full scale (0.4 V differential), with V = sgn(Re X2) + j sgn(Im X2), it is
+
+    X1(n) = j X1(n-1) + a1 (U(n-1) - V(n-1))         a1 = 1/3
+    X2(n) = j X2(n-1) + c1 X1(n-1) - a2 V(n-1)       c1 = -1/2, a2 = j/2
+
+Both NTF zeros sit at z = j. The ideal loop (model/loop.py) gives 62.8 dB over the band at
+65536 points for a -6 dBFS tone at bin 65 N/256 with phase 0, and 58.4 dB with a closed record
+(closure 0) at 256 points. Over tone phases the 65536-point figure moves between about 63 dB and
+70 dB, because the tone sits on a rational frequency.
+
+Each integrator holds an I and a Q ring amplifier and two integrating pairs, A and B. Pair A
+meets the amplifiers in mode k and pair B in mode k+1 of the table below, where k is the swap
+state, so each amplifier integrates once per clock and the multiplication by j is wiring.
+
+| Mode | Amplifier | Polarity |
+|---|---|---|
+| 0 | I | direct |
+| 1 | Q | direct |
+| 2 | I | crossed |
+| 3 | Q | crossed |
+
+## 3 Circuit
+
+The virtual grounds, the top plates while sampling, and the amplifier outputs all sit at vocm,
+0.225 of vdd, taken from the trim ladder. A transmission gate at mid-rail is close to open at
+ss, 1.08 V and -20 C, so every switch on these nodes is an NMOS. The input capacitors' bottom
+plates sample the input and are shorted in pairs while integrating, so only differential charge
+moves. The DAC has capacitors of its own, whose bottom plates are shorted while sampling (they
+meet at vcm) and switched to vrefp or vrefn by the bits while integrating.
+
+The capacitors are built from 50 fF cap_cmim units, as listed below.
+
+| Capacitor, each side | int1 | int2 |
+|---|---|---|
+| Input | 200 fF (4 units) | 100 fF (2 units) |
+| DAC | 200 fF (4 units) | 100 fF (2 units) |
+| Integrating, pairs A and B | 600 fF (12 units) | 200 fF (4 units) |
+
+Each ring amplifier half is a diode-loaded first inverter, a second inverter whose drains are
+split by the dead-zone transmission gate (gates vtgn and vtgp), and a small output inverter. A
+100 fF input capacitor stores the trip point during reset, when the port is tied to vocm and
+the output to the first gate. A switched-capacitor common-mode feedback senses both outputs
+against vocm and feeds the first gates through 20 fF. The comparator is a PMOS-input StrongARM
+with an SR latch. The trim ladder is 40 rppd segments, with vtgn = vdd (25 + code)/40 and
+vtgp = vdd (15 - code)/40, so code 0 is the widest dead zone.
+
+## 4 Timing
+
+Every edge falls on the master clock, and t = 0 is the start of integration.
+
+| Time (ns) | Event |
+|---|---|
+| 0 | Reset ends, pairs connect in swap state k, phi_int rises |
+| 40 | phi_int falls |
+| 45 | Comparator strobe (high to 55), sampling starts |
+| 50 | int2 pairs open, int2 resets until 100 |
+| 60, 65 | int2 top plates open, then bottom plates |
+| 65 | int1 pairs open, int1 resets until 100 |
+| 70 | Swap state advances |
+| 75, 80 | int1 top plates open, then bottom plates |
+
+No edge falls in 35 ns to 40 ns or in 95 ns to 100 ns. Reset and pair connection are made
+complementary by a cross-coupled NOR pair, one gate of break-before-make.
+
+## 5 Ports
+
+The analog top (circuits/qbpdsm.spice) has the ports below. The controller (rtl/ctrl.sv)
+drives the phase inputs through kit buffers.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| vinip, vinin, vinqp, vinqn | input | I and Q differential inputs around vdd/2, full scale +-0.4 V differential |
+| vrefp, vrefn | input | vdd/2 + 0.2 V and vdd/2 - 0.2 V |
+| trim3 to trim0 | input | Dead-zone code, 0 is the widest dead zone |
+| hold1, hold2, st0 to st3, phi_int, samp1_top, samp1_bot, samp2_top, samp2_bot, cmp_clk | input | Controller phases |
+| di, dq | output | Quantizer bits to the controller |
+
+The controller adds clk, rst_n (active low), dout_i, dout_q and dvalid. The first conversion
+starts on the third rising clock edge after rst_n rises.
+
+## 6 Performance
+
+The figures are in the results table of the README, made by the sign-off run named there. The
+rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
