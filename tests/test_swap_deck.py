@@ -49,7 +49,7 @@ def test_every_expected_output_is_large_enough_to_show_a_sign():
 
 
 def test_a_crossed_mode_slip_moves_the_expectation():
-    # a pair wired direct where the plan crosses it turns j into -j for that clock
+    # a pair wired direct where the design crosses it turns j into -j for that clock
     coefficients = loop.Loop()
     first = coefficients.a1 * (INT1_PRESET - FULL_SCALE * complex(*BITS[0]))
     slipped = -1j * first + coefficients.a1 * (INT1_INPUT - FULL_SCALE * complex(*BITS[1]))

@@ -98,4 +98,8 @@ starts on the third rising clock edge after rst_n rises.
 ## 6 Performance
 
 The figures are in the results table of the README, made by the sign-off run named there. The
-rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
+rows that are not met yet, and the parts not built yet, are listed in signoff/pending. The
+first-cut ring amplifier settles in 21.1 ns at tt in that run and misses the settling row at the
+slow and fast corners. The sign and rotation of every pair mode and DAC plate come out right at
+all four corners in the swap deck (doc/notes/swap-accuracy.md, signoff sim of that bench). The
+288-clock modulator run has not been made, and the 32-clock pilot at tt (make pilot) drew 0.42 mW.

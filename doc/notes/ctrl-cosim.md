@@ -1,6 +1,6 @@
 <!--
 ---------------------------------------------------------------------------
-ctrl-cosim.md    controller co-simulation under d_cosim, issues met
+ctrl-cosim.md    controller co-simulation under d_cosim, problems met
 ---------------------------------------------------------------------------
 -->
 

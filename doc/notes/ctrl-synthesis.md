@@ -1,6 +1,6 @@
 <!--
 ---------------------------------------------------------------------------
-ctrl-synthesis.md    controller synthesis to SPICE, issues met
+ctrl-synthesis.md    controller synthesis to SPICE, problems met
 ---------------------------------------------------------------------------
 -->
 

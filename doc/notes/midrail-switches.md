@@ -1,6 +1,6 @@
 # Mid-rail switches at 1.08 V
 
-The plan put the ring amplifiers' virtual ground, the sampling capacitors' top plates and the
+The first design put the ring amplifiers' virtual ground, the sampling capacitors' top plates and the
 DAC common mode at vcm = vdd/2, with transmission gates on every plate.
 
 ## What failed

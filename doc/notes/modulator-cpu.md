@@ -1,6 +1,6 @@
 # CPU time of the modulator run
 
-The plan budgeted up to 20 minutes a corner for the 288-clock transistor run. The 32-clock pilot
+The budget for the 288-clock transistor run was up to 20 minutes a corner. The 32-clock pilot
 at tt (make pilot) took 28 minutes of wall time for the modulator deck on a shared machine, about
 20 minutes of it on its own thread, plus 5 minutes for the controller's power run. The full
 288-clock run would take about 3 hours a corner on one thread. That run has not been made.
