@@ -20,5 +20,5 @@ line is now compared with its value at the same phase of the last conversion, an
 
 `signoff sim` of the settle bench at one corner also ran the yield row's twenty samples at that
 corner. Single-corner checks now pass `--samples 0`. A second `main` left in settle.py by an edit
-shadowed the first and would have failed every seeded run, and one seeded sample run by hand
-(ss, -20 C, seed 7) exercised that path before the sign-off run.
+shadowed the first and would have failed every seeded run. One seeded sample run outside signoff
+(ss, -20 C, seed 7) exercised the corrected path before the sign-off run.
