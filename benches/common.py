@@ -77,11 +77,12 @@ CONTROLLER_OUTPUTS = ["dvalid", "dout_q", "dout_i", "st3", "st2", "st1", "st0", 
                       "samp1_bot", "samp1_top", "phi_int", "hold2", "hold1"]
 
 
-def controller(corner, di="di", dq="dq", reset_ns=20):
+def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1):
     """The RTL controller behind bridges, with its clock and reset from sources with real edges.
 
     Every bridged output is named c_<signal> and must reach the circuit through
-    a kit cell, never an analog node directly.
+    a kit cell, never an analog node directly. stretch lengthens the clock
+    period, and so every phase, by that factor.
     """
     built = ROOT / "build/ctrl/ctrl_cosim.vvp"
     if not built.is_file():
@@ -92,7 +93,7 @@ def controller(corner, di="di", dq="dq", reset_ns=20):
     analog = " ".join(f"c_{name}" for name in CONTROLLER_OUTPUTS)
     return [
         "* controller clock 200 MHz, 50 ps edges, through 50 ohm",
-        "vclk     clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)",
+        f"vclk     clk_source 0 pulse(0 {{vdd}} {2.5 * stretch}n 50p 50p {5 * stretch / 2 - 0.05}n {5 * stretch}n)",
         "rclk     clk_source clk 50",
         f"vrstn    rstn_source 0 pwl(0 0 {reset_ns}n 0 {reset_ns + 0.05}n {{vdd}})",
         "rrstn    rstn_source rst_n 50",

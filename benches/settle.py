@@ -28,7 +28,7 @@ MEASURED = {1: (1, 2), 2: (1,)}
 OUTPUTS = [f"o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side in "pn"]
 
 
-def deck(corner, header, stretch, code):
+def deck(corner, header, stretch, code, table):
     lines = common.includes(corner, header)
     lines += [".option reltol=1e-4",
               "vsupply  vdd 0 {vdd}",
@@ -63,8 +63,7 @@ def deck(corner, header, stretch, code):
         "xci o2ip o2in b_cmp_clk li lib vdd 0 strongarm", "xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm"]
 
     # controller, every period stretched for the companion run
-    lines += [line.replace("2.5n 50p 50p 2.45n 5n", f"{2.5 * stretch}n 50p 50p {5 * stretch / 2 - 0.05}n {5 * stretch}n")
-              for line in common.controller(corner, di="bits_low", dq="bits_low", reset_ns=RESET_NS * stretch)]
+    lines += common.controller(corner, di="bits_low", dq="bits_low", reset_ns=RESET_NS * stretch, stretch=stretch)
 
     # preset state of the first conversion
     vocm = common.VOCM * corner.vdd
@@ -83,7 +82,7 @@ def deck(corner, header, stretch, code):
     saved = " ".join(f"v({node})" for node in ["c_hold1", *OUTPUTS])
     lines += [f".tran 0.1n {stop:.6g} 0 {0.2 * stretch}n", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
-              f"wrdata settle.txt {saved}", ".endc"]
+              f"wrdata {table} {saved}", ".endc"]
     return lines
 
 
@@ -96,8 +95,7 @@ def simulate(corner, temp, stretch, code):
     if key not in _RUNS:
         name = f"settle_{temp:g}C" + ("_stretched" if stretch > 1 else "")
         header = corner.header_at(temp)
-        common.run(corner, name, deck(corner, header, stretch, code), minutes=15)
-        (corner.folder / "settle.txt").rename(corner.folder / f"{name}.txt")
+        common.run(corner, name, deck(corner, header, stretch, code, f"{name}.txt"), minutes=15)
         _RUNS[key] = waveform.read_table(corner.folder / f"{name}.txt", ["v(c_hold1)", *[f"v({node})" for node in OUTPUTS]])
     return _RUNS[key]
 

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import concurrent.futures
 
-
 import common
 import modulator
 from model import waveform
