@@ -73,8 +73,8 @@ def includes(corner, header=None, levels=True):
 # ---------------------------------------------------------------------------
 # Controller in d_cosim
 # ---------------------------------------------------------------------------
-CONTROLLER_OUTPUTS = ["dvalid", "dout_q", "dout_i", "st3", "st2", "st1", "st0", "cmp_clk", "samp2_bot", "samp2_top",
-                      "samp1_bot", "samp1_top", "phi_int", "hold2", "hold1"]
+CONTROLLER_OUTPUTS = ["dvalid", "dout_q", "dout_i", "st3", "st2", "st1", "st0", "cmp_clk", "samp_bot", "samp_top",
+                      "phi_int", "hold2", "hold1"]
 
 
 def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1):
@@ -141,7 +141,7 @@ def report(figures):
 
 def entry(main, name):
     """Run a bench; a failed simulation or a bad record exits non-zero with its reason on stderr."""
-    from model import spectrum, waveform
+    from measure import spectrum, waveform
     try:
         main()
     except (SimulationError, waveform.WaveformError, spectrum.RecordError) as error:

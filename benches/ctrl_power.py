@@ -26,8 +26,7 @@ WINDOW_STOP_NS = WINDOW_START_NS + 2 * CONVERSION_NS
 STOP_NS = WINDOW_STOP_NS + 1.0
 
 OUTPUTS = [
-    "hold1", "hold2", "phi_int", "samp1_top", "samp1_bot", "samp2_top",
-    "samp2_bot", "cmp_clk", "state0", "state1", "state2", "state3",
+    "hold1", "hold2", "phi_int", "samp_top", "samp_bot", "cmp_clk", "state0", "state1", "state2", "state3",
     "dout_i", "dout_q", "dvalid",
 ]
 

@@ -8,13 +8,13 @@ import sys
 import numpy as np
 
 import common
-from model import spectrum, waveform
+from measure import spectrum, waveform
 
 PERIOD = 100e-9
 RESET_NS = 20
 # the controller starts its first conversion on the third rising clock edge after reset
 FIRST_NS = 32.5
-SAMPLE_NS = 75.0
+SAMPLE_NS = 55.0
 READ_NS = 90.0
 TONE_HZ = spectrum.TONE_BIN / spectrum.RECORD / PERIOD
 AMPLITUDE = 0.1
@@ -57,7 +57,7 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="wa
     else:
         lines += stimulus(corner.vdd)
     lines += ["xdut vinip vinin vinqp vinqn vrefp vrefn trim3 trim2 trim1 trim0",
-              "+ c_hold1 c_hold2 c_st0 c_st1 c_st2 c_st3 c_phi_int c_samp1_top c_samp1_bot c_samp2_top c_samp2_bot",
+              "+ c_hold1 c_hold2 c_st0 c_st1 c_st2 c_st3 c_phi_int c_samp_top c_samp_bot",
               "+ c_cmp_clk di dq vdd 0 qbpdsm"]
     lines += common.controller(corner, reset_ns=reset_ns)
     lines += common.empty_pairs("xdut.xint1", common.VOCM * corner.vdd) + common.empty_pairs("xdut.xint2", common.VOCM * corner.vdd)

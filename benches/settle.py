@@ -4,7 +4,7 @@
 import sys
 
 import common
-from model import waveform
+from measure import waveform
 
 TOLERANCE = 1e-3
 PHASE_NS = 40.0

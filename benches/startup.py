@@ -5,7 +5,7 @@ import concurrent.futures
 
 import common
 import modulator
-from model import waveform
+from measure import waveform
 
 RAMP = 0.2e-6
 # the record runs past the 2 us limit, so a supply that never settles reads a failing time

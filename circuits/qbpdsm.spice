@@ -2,7 +2,7 @@
 * qbpdsm.spice    analog top of the quadrature bandpass modulator
 * ---------------------------------------------------------------------------
 .subckt qbpdsm vinip vinin vinqp vinqn vrefp vrefn trim3 trim2 trim1 trim0
-+ hold1 hold2 st0 st1 st2 st3 phi_int samp1_top samp1_bot samp2_top samp2_bot
++ hold1 hold2 st0 st1 st2 st3 phi_int samp_top samp_bot
 + cmp_clk di dq vdd vss
 
 * ---------------------------------------------------------------------------
@@ -15,19 +15,17 @@ xbst1     s1     st1        vdd vss sg13g2_buf_2
 xbst2     s2     st2        vdd vss sg13g2_buf_2
 xbst3     s3     st3        vdd vss sg13g2_buf_2
 xbphi     p      phi_int    vdd vss sg13g2_buf_2
-xbs1t     s1t    samp1_top  vdd vss sg13g2_buf_1
-xbs1b     s1b    samp1_bot  vdd vss sg13g2_buf_1
-xbs2t     s2t    samp2_top  vdd vss sg13g2_buf_1
-xbs2b     s2b    samp2_bot  vdd vss sg13g2_buf_1
+xbst      sto    samp_top   vdd vss sg13g2_buf_2
+xbsb      sbo    samp_bot   vdd vss sg13g2_buf_2
 xbclk     clk    cmp_clk    vdd vss sg13g2_buf_4
 
 * ---------------------------------------------------------------------------
 * Integrators
 * ---------------------------------------------------------------------------
 xint1   vinip vinin vinqp vinqn o1ip o1in o1qp o1qn bi bib bq bqb
-+       h1 s0 s1 s2 s3 p s1t s1b vrefp vrefn vtgn vtgp vocm vdd vss cint1
++       h1 s0 s1 s2 s3 p sto sbo vrefp vrefn vtgn vtgp vocm vdd vss cint1
 xint2   o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn bi bib bq bqb
-+       h2 s0 s1 s2 s3 p s2t s2b vrefp vrefn vtgn vtgp vocm vdd vss cint2
++       h2 s0 s1 s2 s3 p sto sbo vrefp vrefn vtgn vtgp vocm vdd vss cint2
 
 * ---------------------------------------------------------------------------
 * Quantizer and bit buffers

@@ -5,7 +5,7 @@ import dataclasses
 
 import numpy as np
 
-from . import spectrum
+from measure import spectrum
 
 
 @dataclasses.dataclass

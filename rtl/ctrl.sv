@@ -12,10 +12,8 @@ module ctrl (
   output logic       hold1,
   output logic       hold2,
   output logic       phi_int,
-  output logic       samp1_top,
-  output logic       samp1_bot,
-  output logic       samp2_top,
-  output logic       samp2_bot,
+  output logic       samp_top,
+  output logic       samp_bot,
   output logic       cmp_clk,
   output logic [3:0] state,
   output logic       dout_i,
@@ -54,39 +52,40 @@ module ctrl (
   // Every output is a flop loaded from the slot that starts on the same
   // edge, so slot s drives the interval 5s to 5s+5 ns.
   //
-  // | output         | rises (ns) | falls (ns) | high in slots |
-  // |----------------|------------|------------|---------------|
-  // | hold1          |          0 |         65 | 0 to 12       |
-  // | hold2          |          0 |         50 | 0 to 9        |
-  // | phi_int        |          0 |         40 | 0 to 7        |
-  // | samp1_top      |         45 |         75 | 9 to 14       |
-  // | samp1_bot      |         45 |         80 | 9 to 15       |
-  // | samp2_top      |         45 |         60 | 9 to 11       |
-  // | samp2_bot      |         45 |         65 | 9 to 12       |
-  // | cmp_clk        |         45 |         55 | 9 and 10      |
-  // | dvalid         |         60 |         65 | 12            |
+  // | output    | rises (ns) | falls (ns) | high in slots |
+  // |-----------|------------|------------|---------------|
+  // | hold1     |          0 |         65 | 0 to 12       |
+  // | hold2     |          0 |         55 | 0 to 10       |
+  // | phi_int   |          0 |         40 | 0 to 7        |
+  // | samp_top  |         45 |         55 | 9 and 10      |
+  // | samp_bot  |         45 |         60 | 9 to 11       |
+  // | cmp_clk   |         45 |         55 | 9 and 10      |
+  // | dvalid    |         60 |         65 | 12            |
   //
-  // dout_i and dout_q load at 60 ns (slot 12) and state advances at 70 ns
-  // (slot 14). No output moves on the edges at 35 ns (slot 7) or 95 ns
-  // (slot 19). di and dq are taken 15 ns after the strobe, when the SR
-  // latches have settled and 35 ns before they can move again.
+  // dout_i and dout_q load at 60 ns (slot 12) and state advances at 75 ns
+  // (slot 15), once both integrators' pairs are open. Outputs move on seven
+  // edges only (0, 40, 45, 55, 60, 65 and 75 ns), because every edge instant
+  // costs the transistor-level run tens of time points. Both integrators
+  // sample together and open their top plates before their bottom plates
+  // and before int1's reset starts at 65 ns. No output moves on the edges at
+  // 35 ns (slot 7) or 95 ns (slot 19). di and dq are taken 15 ns after the
+  // strobe, when the SR latches have settled and 30 ns before they can
+  // move again.
 
   localparam logic [4:0] CAPTURE_SLOT = 5'd12;
-  localparam logic [4:0] SWAP_SLOT    = 5'd14;
+  localparam logic [4:0] SWAP_SLOT    = 5'd15;
 
   logic phase_hold1, phase_hold2, phase_int;
-  logic phase_samp1_top, phase_samp1_bot, phase_samp2_top, phase_samp2_bot;
+  logic phase_samp_top, phase_samp_bot;
   logic phase_cmp;
 
   always_comb begin
-    phase_hold1     = next_slot <= 5'd12;
-    phase_hold2     = next_slot <= 5'd9;
-    phase_int       = next_slot <= 5'd7;
-    phase_samp1_top = next_slot >= 5'd9 && next_slot <= 5'd14;
-    phase_samp1_bot = next_slot >= 5'd9 && next_slot <= 5'd15;
-    phase_samp2_top = next_slot >= 5'd9 && next_slot <= 5'd11;
-    phase_samp2_bot = next_slot >= 5'd9 && next_slot <= 5'd12;
-    phase_cmp       = next_slot >= 5'd9 && next_slot <= 5'd10;
+    phase_hold1    = next_slot <= 5'd12;
+    phase_hold2    = next_slot <= 5'd10;
+    phase_int      = next_slot <= 5'd7;
+    phase_samp_top = next_slot >= 5'd9 && next_slot <= 5'd10;
+    phase_samp_bot = next_slot >= 5'd9 && next_slot <= 5'd11;
+    phase_cmp      = next_slot >= 5'd9 && next_slot <= 5'd10;
   end
 
   // phase flops
@@ -95,19 +94,15 @@ module ctrl (
       hold1     <= 1'b0;
       hold2     <= 1'b0;
       phi_int   <= 1'b0;
-      samp1_top <= 1'b0;
-      samp1_bot <= 1'b0;
-      samp2_top <= 1'b0;
-      samp2_bot <= 1'b0;
+      samp_top  <= 1'b0;
+      samp_bot  <= 1'b0;
       cmp_clk   <= 1'b0;
     end else if (run) begin
       hold1     <= phase_hold1;
       hold2     <= phase_hold2;
       phi_int   <= phase_int;
-      samp1_top <= phase_samp1_top;
-      samp1_bot <= phase_samp1_bot;
-      samp2_top <= phase_samp2_top;
-      samp2_bot <= phase_samp2_bot;
+      samp_top  <= phase_samp_top;
+      samp_bot  <= phase_samp_bot;
       cmp_clk   <= phase_cmp;
     end
 

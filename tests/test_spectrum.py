@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import spectrum
+from measure import spectrum
 
 
 def record_from_bins(amplitudes):

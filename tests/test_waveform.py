@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model import waveform
+from measure import waveform
 
 
 def exponential(amplitude, tau, final=0.3, start=10e-9, length=40e-9, points=4001):

@@ -1,6 +1,6 @@
 controller co-simulation demo at tt
 * ---------------------------------------------------------------------------
-* ctrl_cosim_demo.sp    controller RTL in d_cosim driving kit buffers
+* ctrl_edges.sp        controller RTL in d_cosim driving kit buffers
 * ---------------------------------------------------------------------------
 
 * Run from build/ctrl, which holds ctrl_cosim.vvp and a .spiceinit that
@@ -42,11 +42,11 @@ vdq    dq     0  pwl(0 0 164.5n 0 164.55n {vdd})
 aadc   [dq di rst_n clk] [dq_d di_d rst_n_d clk_d] adc_in
 actrl  [dq_d di_d rst_n_d clk_d]
 +      [dvalid_d dout_q_d dout_i_d state3_d state2_d state1_d state0_d cmp_clk_d
-+       samp2_bot_d samp2_top_d samp1_bot_d samp1_top_d phi_int_d hold2_d hold1_d]
++       samp_bot_d samp_top_d phi_int_d hold2_d hold1_d]
 +      ctrl_rtl
-adac   [hold1_d hold2_d phi_int_d samp1_top_d samp1_bot_d samp2_top_d samp2_bot_d
+adac   [hold1_d hold2_d phi_int_d samp_top_d samp_bot_d
 +       cmp_clk_d state0_d state1_d state2_d state3_d dout_i_d dout_q_d dvalid_d]
-+      [hold1_a hold2_a phi_int_a samp1_top_a samp1_bot_a samp2_top_a samp2_bot_a
++      [hold1_a hold2_a phi_int_a samp_top_a samp_bot_a
 +       cmp_clk_a state0_a state1_a state2_a state3_a dout_i_a dout_q_a dvalid_a]
 +      dac_out
 
@@ -56,10 +56,8 @@ adac   [hold1_d hold2_d phi_int_d samp1_top_d samp1_bot_d samp2_top_d samp2_bot_
 xbuf_hold1      hold1      hold1_a      vdd 0 sg13g2_buf_1
 xbuf_hold2      hold2      hold2_a      vdd 0 sg13g2_buf_1
 xbuf_phi_int    phi_int    phi_int_a    vdd 0 sg13g2_buf_1
-xbuf_samp1_top  samp1_top  samp1_top_a  vdd 0 sg13g2_buf_1
-xbuf_samp1_bot  samp1_bot  samp1_bot_a  vdd 0 sg13g2_buf_1
-xbuf_samp2_top  samp2_top  samp2_top_a  vdd 0 sg13g2_buf_1
-xbuf_samp2_bot  samp2_bot  samp2_bot_a  vdd 0 sg13g2_buf_1
+xbuf_samp_top   samp_top   samp_top_a   vdd 0 sg13g2_buf_1
+xbuf_samp_bot   samp_bot   samp_bot_a   vdd 0 sg13g2_buf_1
 xbuf_cmp_clk    cmp_clk    cmp_clk_a    vdd 0 sg13g2_buf_1
 xbuf_state0     state0     state0_a     vdd 0 sg13g2_buf_1
 xbuf_state1     state1     state1_a     vdd 0 sg13g2_buf_1
@@ -73,10 +71,8 @@ xbuf_dvalid     dvalid     dvalid_a     vdd 0 sg13g2_buf_1
 xload_hold1     hold1      0  cparasitic c=10f
 xload_hold2     hold2      0  cparasitic c=10f
 xload_phi_int   phi_int    0  cparasitic c=10f
-xload_samp1_top samp1_top  0  cparasitic c=10f
-xload_samp1_bot samp1_bot  0  cparasitic c=10f
-xload_samp2_top samp2_top  0  cparasitic c=10f
-xload_samp2_bot samp2_bot  0  cparasitic c=10f
+xload_samp_top  samp_top   0  cparasitic c=10f
+xload_samp_bot  samp_bot   0  cparasitic c=10f
 xload_cmp_clk   cmp_clk    0  cparasitic c=10f
 xload_state0    state0     0  cparasitic c=10f
 xload_state1    state1     0  cparasitic c=10f
@@ -94,7 +90,7 @@ xload_dvalid    dvalid     0  cparasitic c=10f
 .control
 run
 let half = v(vdd)[0] / 2
-foreach signal hold1 hold2 phi_int samp1_top samp1_bot samp2_top samp2_bot cmp_clk state0 state1 state2 state3 dout_i dout_q dvalid
+foreach signal hold1 hold2 phi_int samp_top samp_bot cmp_clk state0 state1 state2 state3 dout_i dout_q dvalid
   set edges = ""
   let count = 1
   while count < 20

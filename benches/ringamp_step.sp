@@ -1,8 +1,8 @@
 * ring amplifier settle bench
 * ---------------------------------------------------------------------------
-* ringamp_settle.sp    int1 and int2 settling, ringing, reset and power
+* ringamp_step.sp      int1 and int2 settling, ringing, reset and power
 * ---------------------------------------------------------------------------
-* Run as "ngspice -b ringamp_settle.sp <corner header>" from a folder that
+* Run as "ngspice -b ringamp_step.sp <corner header>" from a folder that
 * holds the PSP .spiceinit. The header comes second so the first line stays
 * the title. Set tcode below to the trim code under test. Conversion 0
 * starts from empty pairs in both runs, so it is the clean reference step.

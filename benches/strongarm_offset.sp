@@ -1,8 +1,8 @@
 * StrongARM comparator characterisation
 * ---------------------------------------------------------------------------
-* strongarm_char.sp    StrongARM decision, kickback, offset and power bench
+* strongarm_offset.sp    StrongARM decision, kickback, offset and power bench
 * ---------------------------------------------------------------------------
-* Run as "ngspice -b strongarm_char.sp <corner header>" from a folder that
+* Run as "ngspice -b strongarm_offset.sp <corner header>" from a folder that
 * holds the PSP .spiceinit. The header comes second so the first line stays
 * the title, and ngspice then resolves relative includes from the header's
 * folder, which is why the netlist path is absolute.

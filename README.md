@@ -114,7 +114,8 @@ message.
 | circuits/ | One SPICE subcircuit per block, and the levels above them |
 | rtl/ | The controller and its co-simulation wrapper |
 | benches/ | ngspice decks and the Python bench commands |
-| model/ | The loop model and the measurement code |
+| model/ | The loop model |
+| measure/ | Waveform and spectrum measurements of the benches |
 | flow/ | Synthesis of the controller to kit cells |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurement code |

@@ -12,7 +12,7 @@ The controller runs in ngspice's d_cosim with simulation="ivlng", which loads li
 
     mkdir -p build/ctrl
     iverilog -g2012 -s ctrl_cosim -o build/ctrl/ctrl_cosim.vvp rtl/ctrl_cosim.sv rtl/ctrl.sv
-    cd build/ctrl && ngspice -b ../../benches/dev/ctrl_cosim_demo.sp
+    cd build/ctrl && ngspice -b ../../benches/ctrl_edges.sp
 
 The folder ngspice runs in also needs the usual .spiceinit that loads the PSP models.
 
