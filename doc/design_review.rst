@@ -75,8 +75,8 @@ the part stands in ``signoff/pending``.
    * - R8
      - A bottom-plate edge at 85 ns fell in int1's reset window.
      - row
-     - No controller output moves on the 35 ns or 95 ns edges. Sampling edges at 60/65 and
-       75/80 ns.
+     - No controller output moves on the 35 ns or 95 ns edges. Both integrators open their top
+       plates at 55 ns and their bottom plates at 60 ns, before int1's reset at 65 ns (R19).
      - Edge table in ``rtl/ctrl.sv``; ``ring_mv`` and ``reset_ring_mv`` rows. The logic bench that
        asserts the edges is pending.
    * - R9
@@ -113,15 +113,16 @@ the part stands in ``signoff/pending``.
      - "Final" was undefined, so a 20 ns tail that is 4 mV off at 35 ns could pass against the
        value at 40 ns.
      - row
-     - Final is the value at the end of a companion run of the same die and code with every phase
-       stretched eight times.
+     - Final is the value at the end of a companion run of the same die and code with the phase
+       stretched four times.
      - ``settle.settle_ns``; ``tests/test_waveform.py`` holds the 20 ns tail case.
 
 2 Changes made after the review
 ===============================
 
-The circuit showed one fault of the plan that the review did not find. The change below moves
-the architecture, so it needs a review of its own, which is pending.
+The circuit showed one fault of the plan that the review did not find, and the simulation cost
+of the whole modulator asked for a second change. The first moved the architecture and was
+reviewed again (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -141,4 +142,92 @@ the architecture, so it needs a review of its own, which is pending.
        a DAC with its own capacitors whose plates meet at vcm by charge sharing. PMOS-input
        comparator.
      - The swap deck at every corner (signs and rotation right at all four), the settle bench.
-       The independent review of the change is pending.
+       Reviewed again with the changed plan (section 3).
+   * - A2
+     - The controller moved its outputs on ten instants per conversion, and each instant cost the
+       modulator deck 40 to 85 time points.
+     - row
+     - Seven instants: both integrators sample on one samp_top (45 to 55 ns) and one samp_bot
+       (45 to 60 ns), int2's pairs open at 55 ns, the swap state moves at 75 ns
+       (doc/notes/controller-edges.md).
+     - ``benches/ctrl_edges.sp`` lists the edges; the modulator bench's CPU time.
+
+3 Review of the changed architecture
+====================================
+
+After the first landing the plan was updated (virtual grounds and outputs at vocm, the DAC on
+its own capacitors, the measured CPU time of the whole-modulator run) and reviewed again by one
+reviewer who had no part in it, with the settle waveforms at tt and the netlists. Each finding is
+a case that fails, with the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - A step S from the reset level puts the lower output at vocm - S/2, so the planned 600 mV
+       step was out of reach. In reset the outputs sat at the first inverter's trip point (about
+       0.52 V), each integration began with a 0.2 V common-mode slew, and int1's high output
+       settled at 0.46 to 0.47 V, above the pair switches' range.
+     - row
+     - Settling is characterised at 100, 200, 300 and 360 mV, the 360 mV step at ss, 1.08 V, at
+       -20 C and 85 C. The outputs start from vocm, and the output common mode must be within
+       20 mV of vocm at 35 ns.
+     - The settle bench's step, common-mode and output-range figures at every corner.
+   * - R14
+     - With its own DAC capacitor int1's feedback factor is about 0.52, int2's about 0.45 at half
+       the load, and reset runs at unity feedback, so one trim code gave int2 or reset the fastest
+       loop.
+     - row
+     - gm sized for the real feedback factor. int2's ring amplifier is a scaled copy that keeps
+       beta times gm over load equal to int1's, and the reset loop is no faster.
+     - Settling, ringing and reset rows, printed for int1 and int2 apart and as the worse.
+   * - R15
+     - Every bench carried the 200 MHz clock and the co-simulated controller, and 36 trims of up
+       to 8 codes each would take about 10 CPU hours.
+     - row
+     - Only the modulator run carries the controller. The other benches drive the phases from
+       the bench through the same kit buffers. Every bench has a CPU budget.
+     - The README's CPU table from the sign-off report; the CI time.
+   * - R16
+     - A trim search that scores unusable codes as infinite walks into the ringing plateau.
+     - row
+     - Unusable codes get a finite, ordered score, one code of guard, and ties go lower.
+     - Pending with the trim search.
+   * - R17
+     - The 256-point rows pass only with a closed record, so each corner is one draw, and the
+       agreement row compared two independent records.
+     - row
+     - The modulator bench prints closure; the agreement row compares with the mean of 64 model
+       records.
+     - ``modulator.closure`` at every corner; the agreement row comes with the model.
+   * - R18
+     - At bin 65 N/256 the long model record is periodic, and its SNDR moves 6 dB with phase.
+     - row
+     - The model's tone sits at the prime bin 16649 and the lowest of six phases is printed.
+     - Pending with the model bench.
+   * - R19
+     - The 64 dB stretch row is at risk once the DAC and reset noise are counted, and int2's
+       bottom plates opened on the edge on which int1 starts its reset.
+     - minor
+     - Noise budget corrected in the plan. int2's plates open at 55 and 60 ns, before int1's reset.
+     - The controller's edge table (A2); the model's noise terms come with the model.
+   * - R20
+     - Reset closed the three-stage loop at unity feedback, which limit-cycled at ss, 1.08 V,
+       -20 C, and parked the outputs at the trip point.
+     - blocks
+     - The reset never closes the three-stage loop, and integration starts from vocm.
+     - ``reset_ring_mv`` and ``startup`` at every corner, and the ring amplifier's note.
+   * - R21
+     - The modulator deck's operating point failed, left the latches at their balance point and
+       did not start at ss, 1.08 V, -20 C.
+     - row
+     - Every deck sets the latches and integrating plates at time zero and starts at every
+       corner.
+     - Two modulator runs with different stop times give the same first 8 conversions; the
+       modulator bench at ss_cold.

@@ -68,14 +68,14 @@ Every edge falls on the master clock, and t = 0 is the start of integration.
 |---|---|
 | 0 | Reset ends, pairs connect in swap state k, phi_int rises |
 | 40 | phi_int falls |
-| 45 | Comparator strobe (high to 55), sampling starts |
-| 50 | int2 pairs open, int2 resets until 100 |
-| 60, 65 | int2 top plates open, then bottom plates |
+| 45 | Comparator strobe (high to 55), both integrators start sampling |
+| 55 | Top plates of both integrators open, int2 pairs open and int2 resets until 100 |
+| 60 | Bottom plates of both integrators open, the bits are registered |
 | 65 | int1 pairs open, int1 resets until 100 |
-| 70 | Swap state advances |
-| 75, 80 | int1 top plates open, then bottom plates |
+| 75 | Swap state advances |
 
-No edge falls in 35 ns to 40 ns or in 95 ns to 100 ns. Reset and pair connection are made
+No edge falls in 35 ns to 40 ns or in 95 ns to 100 ns, and the outputs of the controller move
+on seven instants per conversion only (doc/notes/controller-edges.md). Reset and pair connection are made
 complementary by a cross-coupled NOR pair, one gate of break-before-make.
 
 ## 5 Ports
@@ -89,7 +89,7 @@ drives the phase inputs through kit buffers.
 | vinip, vinin, vinqp, vinqn | input | I and Q differential inputs around vdd/2, full scale +-0.4 V differential |
 | vrefp, vrefn | input | vdd/2 + 0.2 V and vdd/2 - 0.2 V |
 | trim3 to trim0 | input | Dead-zone code, 0 is the widest dead zone |
-| hold1, hold2, st0 to st3, phi_int, samp1_top, samp1_bot, samp2_top, samp2_bot, cmp_clk | input | Controller phases |
+| hold1, hold2, st0 to st3, phi_int, samp_top, samp_bot, cmp_clk | input | Controller phases |
 | di, dq | output | Quantizer bits to the controller |
 
 The controller adds clk, rst_n (active low), dout_i, dout_q and dvalid. The first conversion
