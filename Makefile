@@ -14,7 +14,7 @@ all: build
 # ---------------------------------------------------------------------------
 # Controller views
 # ---------------------------------------------------------------------------
-build: $(CTRL)/ctrl_cosim.vvp $(CTRL)/ctrl_cells.spice
+build: $(CTRL)/ctrl_cosim.vvp $(CTRL)/ctrl_cells.spice $(BUILD)/phases/swap.spice
 
 $(CTRL)/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 	mkdir -p $(CTRL)
@@ -23,6 +23,13 @@ $(CTRL)/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 $(CTRL)/ctrl_cells.spice: rtl/ctrl.sv flow/synth_ctrl.tcl
 	mkdir -p $(CTRL)
 	yosys -q -c flow/synth_ctrl.tcl > $(CTRL)/synth.log
+
+# ---------------------------------------------------------------------------
+# Bench phase sources
+# ---------------------------------------------------------------------------
+$(BUILD)/phases/swap.spice: benches/phases.py
+	mkdir -p $(BUILD)/phases
+	$(PYTHON) benches/phases.py --conversions 4 --buffers > $@
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

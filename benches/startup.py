@@ -1,53 +1,73 @@
 # ---------------------------------------------------------------------------
 # startup.py    bias and ring-amplifier start-up after the supply ramp
 # ---------------------------------------------------------------------------
-import concurrent.futures
-
 import common
-import modulator
+import macro
+import phases
 from measure import waveform
 
-RAMP = 0.2e-6
-# the record runs past the 2 us limit, so a supply that never settles reads a failing time
-CLOCKS = 22
-TOLERANCE = 1e-3
-RINGING = 0.5e-3
-HALVES = [f"xdut.o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side in "pn"]
+RAMP_NS    = 200.0
+TOLERANCE  = 1e-3
+RINGING    = 0.5e-3
+READ_NS    = 95.0
+# The controller holds every phase low in reset until 20 ns after the ramp.
+# The record then runs 2.02 us past the ramp, just beyond the 2 us row, so a
+# macro that never settles reads a failing time.
+FIRST_NS    = RAMP_NS + 20.0
+CONVERSIONS = 20
+
+HALVES = [f"xdut.{node}" for node in macro.OUTPUTS]
 BIAS = ["xdut.vtgn", "xdut.vtgp", "xdut.vocm"]
+SAVED = [f"v({node})" for node in HALVES + BIAS]
 
 
-def settle_time(corner, code):
-    """Time from the end of the ramp until, in every later conversion, the bias lines sit within 1 mV of
-    their final values and no ring amplifier moves more than 0.5 mV in the last 5 ns of reset."""
-    reset_ns = RAMP * 1e9 + 20
-    save = ["v(c_hold1)", *[f"v({node})" for node in HALVES + BIAS]]
+def conversion_starts():
+    return [(FIRST_NS + n * phases.PERIOD_NS) * 1e-9 for n in range(CONVERSIONS)]
+
+
+def simulate(corner, code):
+    """One run from the supply ramp, with time points every 0.5 ns where the reset movement is read."""
     name = f"startup_code{code}"
-    common.run(corner, name, modulator.deck(corner, CLOCKS, code, ramp=RAMP, reset_ns=reset_ns, save=save, table=f"{name}.txt"),
-               minutes=40)
-    time, columns = waveform.read_table(corner.folder / f"{name}.txt", save)
-    starts = [start for start in modulator.conversion_starts(time, columns["v(c_hold1)"], corner.vdd)
-              if start + 100e-9 <= time[-1]]
-    if len(starts) < CLOCKS - 2:
-        raise waveform.WaveformError(f"only {len(starts)} conversions ran after the ramp")
-    # the bias lines take charge every conversion, so each is compared at the same phase
-    finals = {node: waveform.value_at(time, columns[f"v({node})"], starts[-1] + 95e-9) for node in BIAS}
+    changes = phases.transitions(CONVERSIONS, first_ns=FIRST_NS)
+    stop = conversion_starts()[-1] + phases.PERIOD_NS * 1e-9
+    marks = [start * 1e9 + READ_NS + 0.5 * k for start in conversion_starts() for k in range(10)]
+    lines = macro.deck(corner, None, code, changes, stop, SAVED, f"{name}.txt", ramp_s=RAMP_NS * 1e-9,
+                       reltol=1e-3, max_step_s=2e-9, marks={"hold1": marks})
+    common.run(corner, name, lines, minutes=20)
+    return waveform.read_table(corner.folder / f"{name}.txt", SAVED)
+
+
+def settle_time(time, columns, starts):
+    """Time (us) from the end of the ramp until, in every later conversion, the bias lines sit within 1 mV of
+    their final values and no ring amplifier moves more than 0.5 mV in the last 5 ns of reset.
+
+    The bias lines take charge every conversion, so each is compared with its
+    final at the same phase. A record still unsettled at its end reads its
+    own length, which is longer than the row allows.
+    """
+    if len(starts) < 2 or starts[-1] + phases.PERIOD_NS * 1e-9 > time[-1] + 1e-12:
+        raise waveform.WaveformError(f"the record ends at {time[-1]:.4g} s, before its last conversion")
+    read = READ_NS * 1e-9
+    finals = {node: waveform.value_at(time, columns[f"v({node})"], starts[-1] + read) for node in BIAS}
     unsettled = []
     for start in starts:
-        bias = max(abs(waveform.value_at(time, columns[f"v({node})"], start + 95e-9) - finals[node]) for node in BIAS)
-        moving = max(waveform.peak_to_peak(time, columns[f"v({node})"], start + 95e-9, start + 100e-9) for node in HALVES)
+        bias = max(abs(waveform.value_at(time, columns[f"v({node})"], start + read) - finals[node]) for node in BIAS)
+        moving = max(waveform.peak_to_peak(time, columns[f"v({node})"], start + read, start + phases.PERIOD_NS * 1e-9)
+                     for node in HALVES)
         unsettled.append(bias > TOLERANCE or moving > RINGING)
     settled = waveform.settled_from(starts, unsettled)
-    # still unsettled at the end of a record longer than the limit reads the record length
-    return ((time[-1] if settled is None else settled) - RAMP) * 1e6
+    end = starts[-1] + phases.PERIOD_NS * 1e-9
+    return ((end if settled is None else settled) - RAMP_NS * 1e-9) * 1e6
 
 
 def main():
     corner = common.corner()
-    codes = list(dict.fromkeys((0, common.FIXED_CODE)))
-    # one ngspice run per code, side by side, each on one thread
-    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
-        times = dict(zip(codes, pool.map(lambda code: settle_time(corner, code), codes)))
-    common.report({"settle_us": max(times.values()), "settle_code0_us": times[0], "code": common.FIXED_CODE})
+    times = {}
+    for code in dict.fromkeys((0, common.FIXED_CODE)):
+        time, columns = simulate(corner, code)
+        times[code] = settle_time(time, columns, conversion_starts())
+    common.report({"settle_us": max(times.values()), "settle_code0_us": times[0],
+                   f"settle_code{common.FIXED_CODE}_us": times[common.FIXED_CODE], "code": common.FIXED_CODE})
 
 
 if __name__ == "__main__":

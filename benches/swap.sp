@@ -49,54 +49,45 @@ rin2qn   s2qn in2qn 500
 * ---------------------------------------------------------------------------
 * Bits per conversion: V = 1-j, -1+j, 1+j, -1-j
 * ---------------------------------------------------------------------------
-* they change 50 ns into a conversion, well clear of phi
-vsi      si  0 pwl(0 {1*vdd} 82.5n {1*vdd} 82.55n {0*vdd} 182.5n {0*vdd} 182.55n {1*vdd} 282.5n {1*vdd} 282.55n {0*vdd})
-vsib     sib 0 pwl(0 {0*vdd} 82.5n {0*vdd} 82.55n {1*vdd} 182.5n {1*vdd} 182.55n {0*vdd} 282.5n {0*vdd} 282.55n {1*vdd})
-vsq      sq  0 pwl(0 {0*vdd} 82.5n {0*vdd} 82.55n {1*vdd} 182.5n {1*vdd} 182.55n {1*vdd} 282.5n {1*vdd} 282.55n {0*vdd})
-vsqb     sqb 0 pwl(0 {1*vdd} 82.5n {1*vdd} 82.55n {0*vdd} 182.5n {0*vdd} 182.55n {0*vdd} 282.5n {0*vdd} 282.55n {1*vdd})
+* they change 50 ns into a conversion, while the DAC plates are equalised
+vsi      si_source  0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0 179.95n 0 180.05n {vdd} 279.95n {vdd} 280.05n 0)
+vsib     sib_source 0 pwl(0 0 79.95n 0 80.05n {vdd} 179.95n {vdd} 180.05n 0 279.95n 0 280.05n {vdd})
+vsq      sq_source  0 pwl(0 0 79.95n 0 80.05n {vdd} 279.95n {vdd} 280.05n 0)
+vsqb     sqb_source 0 pwl(0 {vdd} 79.95n {vdd} 80.05n 0 279.95n 0 280.05n {vdd})
+rsi      si_source  si  1000
+rsib     sib_source sib 1000
+rsq      sq_source  sq  1000
+rsqb     sqb_source sqb 1000
 xbi      bi  si  vdd 0 sg13g2_buf_2
 xbib     bib sib vdd 0 sg13g2_buf_2
 xbq      bq  sq  vdd 0 sg13g2_buf_2
 xbqb     bqb sqb vdd 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------------------
-* Controller
+* Phases
 * ---------------------------------------------------------------------------
-vclk     clk_source 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
-rclk     clk_source clk 50
-vrstn    rstn_source 0 pwl(0 0 20n 0 20.05n {vdd})
-rrstn    rstn_source rst_n 50
-vlow     low 0 0
-abridgein [low low rst_n clk] [d_dq d_di d_rstn d_clk] controller_in
-.model controller_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-acontroller [d_dq d_di d_rstn d_clk] [d_dvalid d_dout_q d_dout_i d_st3 d_st2 d_st1 d_st0 d_cmp_clk
-+ d_samp2_bot d_samp2_top d_samp1_bot d_samp1_top d_phi_int d_hold2 d_hold1] controller_rtl
-.model controller_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_cosim.vvp"] delay=10p
-abridgeout [d_st3 d_st2 d_st1 d_st0 d_cmp_clk d_samp2_bot d_samp2_top d_samp1_bot d_samp1_top d_phi_int d_hold2 d_hold1]
-+ [c_st3 c_st2 c_st1 c_st0 c_cmp_clk c_samp2_bot c_samp2_top c_samp1_bot c_samp1_top c_phi_int c_hold2 c_hold1] controller_out
-.model controller_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-xbhold1   b_hold1     c_hold1     vdd 0 sg13g2_buf_1
-xbhold2   b_hold2     c_hold2     vdd 0 sg13g2_buf_1
-xbst0     b_st0       c_st0       vdd 0 sg13g2_buf_2
-xbst1     b_st1       c_st1       vdd 0 sg13g2_buf_2
-xbst2     b_st2       c_st2       vdd 0 sg13g2_buf_2
-xbst3     b_st3       c_st3       vdd 0 sg13g2_buf_2
-xbphi     b_phi_int   c_phi_int   vdd 0 sg13g2_buf_2
-xbs1t     b_samp1_top c_samp1_top vdd 0 sg13g2_buf_1
-xbs1b     b_samp1_bot c_samp1_bot vdd 0 sg13g2_buf_1
-xbs2t     b_samp2_top c_samp2_top vdd 0 sg13g2_buf_1
-xbs2b     b_samp2_bot c_samp2_bot vdd 0 sg13g2_buf_1
-xbclk     b_cmp_clk   c_cmp_clk   vdd 0 sg13g2_buf_4
+* Built from the bench phase table by make build: conversion n starts at
+* 30 + 100 n ns in swap state n, after a lead-in in reset.
+.include build/phases/swap.spice
 
 * ---------------------------------------------------------------------------
 * Integrators, int2 loaded by its comparators
 * ---------------------------------------------------------------------------
 xint1 in1ip in1in in1qp in1qn o1ip o1in o1qp o1qn bi bib bq bqb b_hold1 b_st0 b_st1 b_st2 b_st3
-+ b_phi_int b_samp1_top b_samp1_bot vrefp vrefn vtgn vtgp vocm vdd 0 cint1
++ b_phi_int b_samp_top b_samp_bot vrefp vrefn vtgn vtgp vocm vdd 0 cint1
 xint2 in2ip in2in in2qp in2qn o2ip o2in o2qp o2qn bi bib bq bqb b_hold2 b_st0 b_st1 b_st2 b_st3
-+ b_phi_int b_samp2_top b_samp2_bot vrefp vrefn vtgn vtgp vocm vdd 0 cint2
++ b_phi_int b_samp_top b_samp_bot vrefp vrefn vtgn vtgp vocm vdd 0 cint2
 xci o2ip o2in b_cmp_clk li lib vdd 0 strongarm
 xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm
+
+* wire loads as at the top level
+xwvtgn   vtgn 0 cparasitic c=20f
+xwvtgp   vtgp 0 cparasitic c=20f
+xwvocm   vocm 0 cparasitic c=20f
+xwbi     bi   0 cparasitic c=8f
+xwbib    bib  0 cparasitic c=8f
+xwbq     bq   0 cparasitic c=8f
+xwbqb    bqb  0 cparasitic c=8f
 
 * ---------------------------------------------------------------------------
 * Known start: empty pairs, preset input plates, equalised DAC plates
@@ -112,6 +103,7 @@ xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm
 + v(xint2.xdac.bip)={vdd/2} v(xint2.xdac.bin)={vdd/2} v(xint2.xdac.bqp)={vdd/2} v(xint2.xdac.bqn)={vdd/2}
 + v(xint1.xnet.bip)={vdd/2-0.15} v(xint1.xnet.bin)={vdd/2+0.15} v(xint1.xnet.bqp)={vdd/2+0.15} v(xint1.xnet.bqn)={vdd/2-0.15}
 + v(xint2.xnet.bip)={0.225*vdd} v(xint2.xnet.bin)={0.225*vdd} v(xint2.xnet.bqp)={0.225*vdd+0.05} v(xint2.xnet.bqn)={0.225*vdd-0.05}
++ v(li)=0 v(lib)={vdd} v(lq)=0 v(lqb)={vdd}
 
 * ---------------------------------------------------------------------------
 * Outputs 35 ns into each conversion against the ideal loop
@@ -121,8 +113,9 @@ xcq o2qp o2qn b_cmp_clk lq lqb vdd 0 strongarm
 *   n = 1:  X1 = -0.16667 -0.30000j   X2 = +0.20000 -0.15000j
 *   n = 2:  X1 = +0.10000 -0.23333j   X2 = +0.20000 -0.15000j
 *   n = 3:  X1 = +0.30000 +0.30000j   X2 = -0.20000 +0.25000j
-.tran 0.2n 400n
-.option reltol=1e-4
+.tran 0.2n 370n
+.save v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn)
+.option reltol=1e-4 klu
 .control
 run
 let d1i = v(o1ip) - v(o1in)
@@ -130,37 +123,37 @@ let d1q = v(o1qp) - v(o1qn)
 let d2i = v(o2ip) - v(o2in)
 let d2q = v(o2qp) - v(o2qn)
 let worst = 0
-meas tran x1i0 find d1i at=67.5n
+meas tran x1i0 find d1i at=65n
 let worst = max(worst, abs(x1i0 - (-0.23333)))
-meas tran x1q0 find d1q at=67.5n
+meas tran x1q0 find d1q at=65n
 let worst = max(worst, abs(x1q0 - (0.23333)))
-meas tran x2i0 find d2i at=67.5n
+meas tran x2i0 find d2i at=65n
 let worst = max(worst, abs(x2i0 - (-0.20000)))
-meas tran x2q0 find d2q at=67.5n
+meas tran x2q0 find d2q at=65n
 let worst = max(worst, abs(x2q0 - (-0.15000)))
-meas tran x1i1 find d1i at=167.5n
+meas tran x1i1 find d1i at=165n
 let worst = max(worst, abs(x1i1 - (-0.16667)))
-meas tran x1q1 find d1q at=167.5n
+meas tran x1q1 find d1q at=165n
 let worst = max(worst, abs(x1q1 - (-0.30000)))
-meas tran x2i1 find d2i at=167.5n
+meas tran x2i1 find d2i at=165n
 let worst = max(worst, abs(x2i1 - (0.20000)))
-meas tran x2q1 find d2q at=167.5n
+meas tran x2q1 find d2q at=165n
 let worst = max(worst, abs(x2q1 - (-0.15000)))
-meas tran x1i2 find d1i at=267.5n
+meas tran x1i2 find d1i at=265n
 let worst = max(worst, abs(x1i2 - (0.10000)))
-meas tran x1q2 find d1q at=267.5n
+meas tran x1q2 find d1q at=265n
 let worst = max(worst, abs(x1q2 - (-0.23333)))
-meas tran x2i2 find d2i at=267.5n
+meas tran x2i2 find d2i at=265n
 let worst = max(worst, abs(x2i2 - (0.20000)))
-meas tran x2q2 find d2q at=267.5n
+meas tran x2q2 find d2q at=265n
 let worst = max(worst, abs(x2q2 - (-0.15000)))
-meas tran x1i3 find d1i at=367.5n
+meas tran x1i3 find d1i at=365n
 let worst = max(worst, abs(x1i3 - (0.30000)))
-meas tran x1q3 find d1q at=367.5n
+meas tran x1q3 find d1q at=365n
 let worst = max(worst, abs(x1q3 - (0.30000)))
-meas tran x2i3 find d2i at=367.5n
+meas tran x2i3 find d2i at=365n
 let worst = max(worst, abs(x2i3 - (-0.20000)))
-meas tran x2q3 find d2q at=367.5n
+meas tran x2q3 find d2q at=365n
 let worst = max(worst, abs(x2q3 - (0.25000)))
 let rotation_error_mv = worst * 1000
 echo "rotation_error_mv = $&rotation_error_mv"

@@ -6,6 +6,7 @@ import re
 
 import pytest
 
+from benches import phases
 from model import loop
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches/swap.sp"
@@ -55,3 +56,14 @@ def test_a_crossed_mode_slip_moves_the_expectation():
     slipped = -1j * first + coefficients.a1 * (INT1_INPUT - FULL_SCALE * complex(*BITS[1]))
     right = expected()[1]
     assert max(abs(slipped.real - right[0]), abs(slipped.imag - right[1])) > 0.1
+
+
+def test_deck_reads_and_switches_at_the_phase_table_instants():
+    text = DECK.read_text()
+    reads = sorted(float(value) for value in re.findall(r"find d[12][iq] at=([0-9.]+)n", text))
+    expected = [phases.LEAD_NS + 35 + n * phases.PERIOD_NS for n in range(len(BITS))]
+    assert reads == [value for value in expected for _ in range(4)]
+    changes = sorted({float(value) for value in re.findall(r"([0-9.]+)n", " ".join(re.findall(r"(?m)^vs[iq]b?\s.*$", text)))})
+    centres = [round((changes[k] + changes[k + 1]) / 2, 6) for k in range(0, len(changes), 2)]
+    assert centres == [phases.LEAD_NS + 50 + n * phases.PERIOD_NS for n in range(len(BITS) - 1)]
+    assert ".include build/phases/swap.spice" in text

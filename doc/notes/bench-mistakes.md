@@ -22,3 +22,27 @@ line is now compared with its value at the same phase of the last conversion, an
 corner. Single-corner checks now pass `--samples 0`. A second `main` left in settle.py by an edit
 shadowed the first and would have failed every seeded run. One seeded sample run outside signoff
 (ss, -20 C, seed 7) exercised the corrected path before the sign-off run.
+
+## Two runs of one bench at once
+
+A `signoff sim` of the settle bench at ss_hot stopped after 2 s with "another run is using
+build/signoff/tolmer_iq.sim.settle", because a run at ff_hot had started in the same folder a
+moment before. Each run empties its folder first, so two corners of one bench must not share
+it. Runs that go side by side now each get their own `--out` folder.
+
+## Settling that follows the time step
+
+The first settle runs compared the held run with a normal run and took a 0.2 ns largest step.
+A coarser step looked like a cheap saving, but the settling time moved from 15.5 ns to 17.0 ns
+at 0.5 ns and to 18.5 ns at 1 ns in int1 at tt, and the reset movement from 0.04 mV to 0.10 mV
+and 0.15 mV, while 0.1 ns gave 15.1 ns. The bench keeps 0.2 ns and instead reads every figure
+from the held run alone, which matched the normal run exactly up to 39.9 ns.
+
+## Start-up read between time points
+
+The start-up figure at code 0 and tt was 1.02 us with a 1 ns largest step, 0.82 us with 2 ns
+and 1.42 us with 5 ns. The reset movement of the first-cut ring amplifier sits at 0.35 mV to
+0.5 mV for about a microsecond after the ramp, so the verdict of each conversion hangs on a few
+tens of microvolts, and with a 2 ns step the 5 ns read window held only two or three time
+points. Constant-level points every 0.5 ns over each read window on the hold1 source now make
+ngspice place time points there, for about 1% more CPU time.
