@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # startup.py    bias and ring-amplifier start-up after the supply ramp
 # ---------------------------------------------------------------------------
+import sys
+
 import common
 import macro
 import phases
@@ -26,15 +28,27 @@ def conversion_starts():
 
 
 def simulate(corner, code):
-    """One run from the supply ramp, with time points every 0.5 ns where the reset movement is read."""
+    """One run from the supply ramp, with time points every 0.5 ns where the reset movement is read.
+
+    The kit's MOS models can stop a run with 'timestep too small' at a point
+    that moves with the tolerances, so such a run is repeated once with
+    reltol 5e-4, which has passed where 1e-3 stopped.
+    """
     name = f"startup_code{code}"
     changes = phases.transitions(CONVERSIONS, first_ns=FIRST_NS)
     stop = conversion_starts()[-1] + phases.PERIOD_NS * 1e-9
     marks = [start * 1e9 + READ_NS + 0.5 * k for start in conversion_starts() for k in range(10)]
-    lines = macro.deck(corner, None, code, changes, stop, SAVED, f"{name}.txt", ramp_s=RAMP_NS * 1e-9,
-                       reltol=1e-3, max_step_s=2e-9, marks={"hold1": marks})
-    common.run(corner, name, lines, minutes=20)
-    return waveform.read_table(corner.folder / f"{name}.txt", SAVED)
+    for reltol, suffix in ((1e-3, ""), (5e-4, "_retry")):
+        lines = macro.deck(corner, None, code, changes, stop, SAVED, f"{name}{suffix}.txt", ramp_s=RAMP_NS * 1e-9,
+                           reltol=reltol, max_step_s=2e-9, marks={"hold1": marks})
+        try:
+            common.run(corner, name + suffix, lines, minutes=20)
+        except common.SimulationError as error:
+            if suffix or "timestep too small" not in str(error).lower():
+                raise
+            print(f"# {name}: {error}, repeated with reltol 5e-4", file=sys.stderr)
+            continue
+        return waveform.read_table(corner.folder / f"{name}{suffix}.txt", SAVED)
 
 
 def settle_time(time, columns, starts):

@@ -146,3 +146,43 @@ def test_startup_truncated_record_fails():
     keep = time < starts[-1]
     with pytest.raises(waveform.WaveformError):
         startup.settle_time(time[keep], {name: values[keep] for name, values in columns.items()}, starts)
+
+
+def test_startup_repeats_a_stopped_run_once_with_a_tighter_tolerance(monkeypatch, tmp_path):
+    calls = []
+
+    def run(corner, name, lines, minutes):
+        calls.append(next(line for line in lines if line.startswith(".option")))
+        if len(calls) == 1:
+            raise startup.common.SimulationError(f"{name} failed (Timestep too small)")
+
+    class Corner:
+        vdd, folder, header, netlist, kit_cells = 1.08, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ""
+
+    monkeypatch.setattr(startup.common, "run", run)
+    monkeypatch.setattr(startup.waveform, "read_table", lambda path, names: path.name)
+    assert startup.simulate(Corner(), 0) == "startup_code0_retry.txt"
+    assert calls == [".option reltol=0.001 klu", ".option reltol=0.0005 klu"]
+
+
+def test_startup_stops_on_a_second_failure_or_another_error(monkeypatch, tmp_path):
+    class Corner:
+        vdd, folder, header, netlist, kit_cells = 1.08, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ""
+
+    def always(corner, name, lines, minutes):
+        raise startup.common.SimulationError(f"{name} failed (Timestep too small)")
+
+    monkeypatch.setattr(startup.common, "run", always)
+    with pytest.raises(startup.common.SimulationError):
+        startup.simulate(Corner(), 0)
+
+    calls = []
+
+    def other(corner, name, lines, minutes):
+        calls.append(name)
+        raise startup.common.SimulationError(f"{name} failed (error)")
+
+    monkeypatch.setattr(startup.common, "run", other)
+    with pytest.raises(startup.common.SimulationError):
+        startup.simulate(Corner(), 0)
+    assert calls == ["startup_code0"]

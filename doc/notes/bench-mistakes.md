@@ -46,3 +46,13 @@ and 1.42 us with 5 ns. The reset movement of the first-cut ring amplifier sits a
 tens of microvolts, and with a 2 ns step the 5 ns read window held only two or three time
 points. Constant-level points every 0.5 ns over each read window on the hold1 source now make
 ngspice place time points there, for about 1% more CPU time.
+
+## Start-up stopped by the time step
+
+The start-up run at ss_cold and code 0 stopped at 1.27 us with "Timestep too small" (trouble
+with node vdd), 45.8 ns into a conversion, once the read-window points had been added. The same
+deck without those points, and the same deck at reltol 5e-4, both ran through that instant, and
+an earlier run without the points had passed the whole record. The point of failure moves with
+the step history, so no setting can be shown safe in advance. A run that stops this way is now
+repeated once at reltol 5e-4, with both logs kept and the repeat named on stderr, and any other
+failure still stops the bench.
