@@ -43,10 +43,10 @@ def simulate(corner, code):
                            reltol=reltol, max_step_s=2e-9, marks={"hold1": marks})
         try:
             common.run(corner, name + suffix, lines, minutes=20)
-        except common.SimulationError as error:
-            if suffix or "timestep too small" not in str(error).lower():
+        except common.SimulationError as stopped:
+            if suffix or "timestep too small" not in str(stopped).lower():
                 raise
-            print(f"# {name}: {error}, repeated with reltol 5e-4", file=sys.stderr)
+            print(f"# {name} repeated at reltol 5e-4, see {name}.log", file=sys.stderr)
             continue
         return waveform.read_table(corner.folder / f"{name}{suffix}.txt", SAVED)
 
