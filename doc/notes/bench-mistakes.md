@@ -56,3 +56,6 @@ an earlier run without the points had passed the whole record. The point of fail
 the step history, so no setting can be shown safe in advance. A run that stops this way is now
 repeated once at reltol 5e-4, with both logs kept and the repeat named on stderr, and any other
 failure still stops the bench.
+
+The first repeat printed the ngspice failure text on stderr, and `signoff sim` voided the run
+although its figures were complete. The repeat is now named without that text.

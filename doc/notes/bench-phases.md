@@ -91,7 +91,8 @@ time beyond the 2 us row. settle_us is the time from the end of the ramp to the 
 after which every bias line (vtgn, vtgp, vocm) stays within 1 mV of its value at the same phase
 of the last conversion and no ring-amplifier output moves more than 0.5 mV in the last 5 ns of
 reset. The run uses reltol 1e-3 and a 2 ns largest step, with a time point every 0.5 ns in each
-read window.
+read window. A run that the kit's MOS models stop with "timestep too small" is repeated once at
+reltol 5e-4 and named on stderr.
 
 ## 5 Swap deck
 
@@ -101,5 +102,35 @@ error of X1 and X2 against the ideal loop 35 ns into each of four conversions.
 
 ## 6 Figures and CPU time
 
-These runs were made with `signoff sim signoff/tolmer_iq.toml BENCH --corner C --samples 0`
-on the first-cut ring amplifier at code 8, one thread each, on a machine shared with other runs.
+The figures below come from `signoff sim signoff/tolmer_iq.toml BENCH --corner C --samples 0` on
+commit bae8831, with the first-cut ring amplifier at code 8. Start-up at ss_cold comes from commit
+39c2868, where its code-0 run stopped at 1.27 us and was repeated at reltol 5e-4. They are
+schematic figures with estimated wire loads. CPU times are user seconds of the whole bench on one
+thread, on a machine shared with other runs.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settle_ns | 18.6 | 40 | 40 | 10.4 |
+| settle_int1_ns, settle_int2_ns | 15.6, 18.6 | 40, 16.8 | 17.5, 40 | 10.4, 10.2 |
+| ring_mv | 0.020 | 1.34 | 1.27 | 0.19 |
+| reset_ring_mv | 0.046 | 28.0 | 0.69 | 0.040 |
+| changeover_mv | 70.2 | 50.5 | 54.3 | 86.5 |
+| cm_error_mv | 49.7 | 31.2 | 39.9 | 70.2 |
+| out_low_mv, out_high_mv | 142, 532 | 93, 497 | 105, 487 | 207, 576 |
+| settle_100mv_ns, settle_200mv_ns, settle_360mv_ns | 17.8, 18.4, 18.5 | 40, 22.4, 40 | 40, 40, 40 | 8.6, 9.9, 11.3 |
+| settle bench CPU (s) | 159 | 136 | 142 | 130 |
+| swap rotation_error_mv | 26.4 | 36.5 | 10.6 | 97.5 |
+| swap deck CPU (s) | 84 | 92 | 91 | 88 |
+| startup settle_us (code 0, code 8) | 0.62, 0.72 | 0.92, 2.02 | 0.92, 2.02 | 0.72, 0.62 |
+| startup bench CPU (s) | 381 | 466 | 364 | 358 |
+
+The settle and swap benches fit their budgets. The start-up bench takes 6 to 6.5 CPU minutes
+against 5, and 7.8 minutes when a run is repeated, because each of its 40 conversions costs
+about 9 s, most of it in the 25 to 35 time points that follow each of the seven phase instants.
+Raising trtol to 14 cut 11% at tt and moved the code-0 figure by one conversion, so it was not
+taken.
+
+Two seeded samples at ss_cold (seeds 1 and 2, `--samples 2`) took about 105 s each and gave
+yield_pass = 0, both reading 40 ns at -20 C and at 85 C. With the swap_polarity fault planted in
+a copy of the tree, the swap deck read 817.7 mV at tt and 700.5 mV at ss_cold, against 26.4 mV
+and 36.5 mV without it.
