@@ -1,318 +1,226 @@
-* ring amplifier settle bench
+* tolmer-iq ring amplifier step deck
 * ---------------------------------------------------------------------------
-* ringamp_step.sp      int1 and int2 settling, ringing, reset and power
+* ringamp_step.sp    int1 and int2 steps, ringing, reset and power
 * ---------------------------------------------------------------------------
-* Run as "ngspice -b ringamp_step.sp <corner header>" from a folder that
-* holds the PSP .spiceinit. The header comes second so the first line stays
-* the title. Set tcode below to the trim code under test. Conversion 0
-* starts from empty pairs in both runs, so it is the clean reference step.
-* Later conversions inherit each run's own history, and a dead-zone stop
-* that differs between the runs shows up in their figures.
+* Run as "ngspice -b ringamp_step.sp HEADER" from a run folder whose
+* .spiceinit loads the PSP models and adds the project root to sourcepath,
+* with HEADER a corner header that sets the models, .temp and vdd. The
+* header comes second so that the first line stays the title. tcode is the
+* trim code under test.
 
-.include /work/main/circuits/ringamp.spice
-.include /work/main/circuits/trimladder.spice
+.include circuits/ringamp.spice
+.include circuits/cint_net.spice
+.include circuits/refdac.spice
+.include circuits/cint_drive.spice
+.include circuits/cint1.spice
+.include circuits/cint2.spice
+.include circuits/strongarm.spice
+.include circuits/trimladder.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 .param s=1 tcode=8
 
 * ---------------------------------------------------------------------------
 * Supplies, references and trim
 * ---------------------------------------------------------------------------
-* Each amplifier has its own supply so that its power can be read alone.
-vdd       vdd     0  {vdd}
-vdda1     vdda1   0  {vdd}
-vdda2     vdda2   0  {vdd}
-vtrim3    trim3   0  {(floor(tcode/8)-2*floor(tcode/16))*vdd}
-vtrim2    trim2   0  {(floor(tcode/4)-2*floor(tcode/8))*vdd}
-vtrim1    trim1   0  {(floor(tcode/2)-2*floor(tcode/4))*vdd}
-vtrim0    trim0   0  {(floor(tcode/1)-2*floor(tcode/2))*vdd}
-xtrim     trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd 0 trimladder
+* The integrators have a supply of their own, so that the power of the four
+* ring amplifiers and their drivers can be read apart from the bench.
+vdd      vdd        0 {vdd}
+vddint   vddint     0 {vdd}
+vrefp    s_refp     0 {vdd/2+0.2}
+rrefp    s_refp     vrefp 20
+vrefn    s_refn     0 {vdd/2-0.2}
+rrefn    s_refn     vrefn 20
+vtrim3   s_trim3    0 {(floor(tcode/8)-2*floor(tcode/16))*vdd}
+vtrim2   s_trim2    0 {(floor(tcode/4)-2*floor(tcode/8))*vdd}
+vtrim1   s_trim1    0 {(floor(tcode/2)-2*floor(tcode/4))*vdd}
+vtrim0   s_trim0    0 {(tcode-2*floor(tcode/2))*vdd}
+rtrim3   s_trim3    trim3 1k
+rtrim2   s_trim2    trim2 1k
+rtrim1   s_trim1    trim1 1k
+rtrim0   s_trim0    trim0 1k
+xtrim    trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd 0 trimladder
+xwvtgn   vtgn       0 cparasitic c=20f
+xwvtgp   vtgp       0 cparasitic c=20f
+xwvocm   vocm       0 cparasitic c=20f
 
 * ---------------------------------------------------------------------------
-* Phase sources and kit-cell drivers, 50 ps edges
+* Controller phases, 50 ps edges, through the top level's kit buffers
 * ---------------------------------------------------------------------------
-* Reset falls 0.1 ns before the pairs connect and rises 0.1 ns after they
-* open, the break-before-make of the real drivers. A 20 ns reset leads in,
-* with the first samples taken during it.
-vhold1    hold1_s 0 pwl(0 0 {20.1*s*1n} 0 {20.1*s*1n+50p} {vdd} {85*s*1n} {vdd} {85*s*1n+50p} 0 {120.1*s*1n} 0 {120.1*s*1n+50p} {vdd} {185*s*1n} {vdd} {185*s*1n+50p} 0 {220.1*s*1n} 0 {220.1*s*1n+50p} {vdd} {285*s*1n} {vdd} {285*s*1n+50p} 0 {320.1*s*1n} 0 {320.1*s*1n+50p} {vdd} {385*s*1n} {vdd} {385*s*1n+50p} 0)
-vrst1     rst1_s 0 pwl(0 {vdd} {19.9*s*1n} {vdd} {19.9*s*1n+50p} 0 {85.1*s*1n} 0 {85.1*s*1n+50p} {vdd} {119.9*s*1n} {vdd} {119.9*s*1n+50p} 0 {185.1*s*1n} 0 {185.1*s*1n+50p} {vdd} {219.9*s*1n} {vdd} {219.9*s*1n+50p} 0 {285.1*s*1n} 0 {285.1*s*1n+50p} {vdd} {319.9*s*1n} {vdd} {319.9*s*1n+50p} 0 {385.1*s*1n} 0 {385.1*s*1n+50p} {vdd} {419.9*s*1n} {vdd} {419.9*s*1n+50p} 0)
-vhold2    hold2_s 0 pwl(0 0 {20.1*s*1n} 0 {20.1*s*1n+50p} {vdd} {70*s*1n} {vdd} {70*s*1n+50p} 0 {120.1*s*1n} 0 {120.1*s*1n+50p} {vdd} {170*s*1n} {vdd} {170*s*1n+50p} 0 {220.1*s*1n} 0 {220.1*s*1n+50p} {vdd} {270*s*1n} {vdd} {270*s*1n+50p} 0 {320.1*s*1n} 0 {320.1*s*1n+50p} {vdd} {370*s*1n} {vdd} {370*s*1n+50p} 0)
-vrst2     rst2_s 0 pwl(0 {vdd} {19.9*s*1n} {vdd} {19.9*s*1n+50p} 0 {70.1*s*1n} 0 {70.1*s*1n+50p} {vdd} {119.9*s*1n} {vdd} {119.9*s*1n+50p} 0 {170.1*s*1n} 0 {170.1*s*1n+50p} {vdd} {219.9*s*1n} {vdd} {219.9*s*1n+50p} 0 {270.1*s*1n} 0 {270.1*s*1n+50p} {vdd} {319.9*s*1n} {vdd} {319.9*s*1n+50p} 0 {370.1*s*1n} 0 {370.1*s*1n+50p} {vdd} {419.9*s*1n} {vdd} {419.9*s*1n+50p} 0)
-vphi      phi_s 0 pwl(0 0 {20*s*1n} 0 {20*s*1n+50p} {vdd} {60*s*1n} {vdd} {60*s*1n+50p} 0 {120*s*1n} 0 {120*s*1n+50p} {vdd} {160*s*1n} {vdd} {160*s*1n+50p} 0 {220*s*1n} 0 {220*s*1n+50p} {vdd} {260*s*1n} {vdd} {260*s*1n+50p} 0 {320*s*1n} 0 {320*s*1n+50p} {vdd} {360*s*1n} {vdd} {360*s*1n+50p} 0)
-vstop1    stop1_s 0 pwl(0 {vdd} {19.5*s*1n} {vdd} {19.5*s*1n+50p} 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {95*s*1n} {vdd} {95*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {195*s*1n} {vdd} {195*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {295*s*1n} {vdd} {295*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {395*s*1n} {vdd} {395*s*1n+50p} 0)
-vsbot1    sbot1_s 0 pwl(0 {vdd} {19.7*s*1n} {vdd} {19.7*s*1n+50p} 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {100*s*1n} {vdd} {100*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {200*s*1n} {vdd} {200*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {300*s*1n} {vdd} {300*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {400*s*1n} {vdd} {400*s*1n+50p} 0)
-vstop2    stop2_s 0 pwl(0 {vdd} {19.5*s*1n} {vdd} {19.5*s*1n+50p} 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {80*s*1n} {vdd} {80*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {180*s*1n} {vdd} {180*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {280*s*1n} {vdd} {280*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {380*s*1n} {vdd} {380*s*1n+50p} 0)
-vsbot2    sbot2_s 0 pwl(0 {vdd} {19.7*s*1n} {vdd} {19.7*s*1n+50p} 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {85*s*1n} {vdd} {85*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {185*s*1n} {vdd} {185*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {285*s*1n} {vdd} {285*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {385*s*1n} {vdd} {385*s*1n+50p} 0)
-xdconn1    conn1   hold1_s vdd 0 sg13g2_buf_2
-xdrst1     rst1    rst1_s vdd 0 sg13g2_buf_2
-xdrst1b    rst1b   rst1_s vdd 0 sg13g2_inv_2
-xdconn2    conn2   hold2_s vdd 0 sg13g2_buf_2
-xdrst2     rst2    rst2_s vdd 0 sg13g2_buf_2
-xdrst2b    rst2b   rst2_s vdd 0 sg13g2_inv_2
-xdphi      phi     phi_s vdd 0 sg13g2_buf_4
-xdphib     phib    phi_s vdd 0 sg13g2_inv_4
-xdstop1    stop1   stop1_s vdd 0 sg13g2_buf_2
-xdsbot1    sbot1   sbot1_s vdd 0 sg13g2_buf_4
-xdsbot1b   sbot1b  sbot1_s vdd 0 sg13g2_inv_4
-xdstop2    stop2   stop2_s vdd 0 sg13g2_buf_2
-xdsbot2    sbot2   sbot2_s vdd 0 sg13g2_buf_4
-xdsbot2b   sbot2b  sbot2_s vdd 0 sg13g2_inv_4
+* Slots of the controller: hold1 0 to 65 ns, hold2 0 to 55, phi_int 0 to 40,
+* samp_top 45 to 55, samp_bot 45 to 60, cmp_clk 45 to 55, and the swap
+* state advancing at 75. A 20 ns reset leads in. s stretches every phase.
+vhold1   s_hold1    0 pwl(0 0 {20*s*1n} 0 {20*s*1n+50p} {vdd} {85*s*1n} {vdd} {85*s*1n+50p} 0 {120*s*1n} 0 {120*s*1n+50p} {vdd} {185*s*1n} {vdd} {185*s*1n+50p} 0 {220*s*1n} 0 {220*s*1n+50p} {vdd} {285*s*1n} {vdd} {285*s*1n+50p} 0 {320*s*1n} 0 {320*s*1n+50p} {vdd} {385*s*1n} {vdd} {385*s*1n+50p} 0)
+vhold2   s_hold2    0 pwl(0 0 {20*s*1n} 0 {20*s*1n+50p} {vdd} {75*s*1n} {vdd} {75*s*1n+50p} 0 {120*s*1n} 0 {120*s*1n+50p} {vdd} {175*s*1n} {vdd} {175*s*1n+50p} 0 {220*s*1n} 0 {220*s*1n+50p} {vdd} {275*s*1n} {vdd} {275*s*1n+50p} 0 {320*s*1n} 0 {320*s*1n+50p} {vdd} {375*s*1n} {vdd} {375*s*1n+50p} 0)
+vphi     s_phi_int  0 pwl(0 0 {20*s*1n} 0 {20*s*1n+50p} {vdd} {60*s*1n} {vdd} {60*s*1n+50p} 0 {120*s*1n} 0 {120*s*1n+50p} {vdd} {160*s*1n} {vdd} {160*s*1n+50p} 0 {220*s*1n} 0 {220*s*1n+50p} {vdd} {260*s*1n} {vdd} {260*s*1n+50p} 0 {320*s*1n} 0 {320*s*1n+50p} {vdd} {360*s*1n} {vdd} {360*s*1n+50p} 0)
+vstop    s_samp_top 0 pwl(0 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {75*s*1n} {vdd} {75*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {175*s*1n} {vdd} {175*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {275*s*1n} {vdd} {275*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {375*s*1n} {vdd} {375*s*1n+50p} 0)
+vsbot    s_samp_bot 0 pwl(0 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {80*s*1n} {vdd} {80*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {180*s*1n} {vdd} {180*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {280*s*1n} {vdd} {280*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {380*s*1n} {vdd} {380*s*1n+50p} 0)
+vcmp     s_cmp_clk  0 pwl(0 0 {65*s*1n} 0 {65*s*1n+50p} {vdd} {75*s*1n} {vdd} {75*s*1n+50p} 0 {165*s*1n} 0 {165*s*1n+50p} {vdd} {175*s*1n} {vdd} {175*s*1n+50p} 0 {265*s*1n} 0 {265*s*1n+50p} {vdd} {275*s*1n} {vdd} {275*s*1n+50p} 0 {365*s*1n} 0 {365*s*1n+50p} {vdd} {375*s*1n} {vdd} {375*s*1n+50p} 0)
+vst0     s_st0      0 pwl(0 {vdd} {95*s*1n} {vdd} {95*s*1n+50p} 0 {395*s*1n} 0 {395*s*1n+50p} {vdd})
+vst1     s_st1      0 pwl(0 0 {95*s*1n} 0 {95*s*1n+50p} {vdd} {195*s*1n} {vdd} {195*s*1n+50p} 0)
+vst2     s_st2      0 pwl(0 0 {195*s*1n} 0 {195*s*1n+50p} {vdd} {295*s*1n} {vdd} {295*s*1n+50p} 0)
+vst3     s_st3      0 pwl(0 0 {295*s*1n} 0 {295*s*1n+50p} {vdd} {395*s*1n} {vdd} {395*s*1n+50p} 0)
+
+xbhold1  hold1      s_hold1    vdd 0 sg13g2_buf_1
+xbhold2  hold2      s_hold2    vdd 0 sg13g2_buf_1
+xbphi    phi_int    s_phi_int  vdd 0 sg13g2_buf_2
+xbstop   samp_top   s_samp_top vdd 0 sg13g2_buf_2
+xbsbot   samp_bot   s_samp_bot vdd 0 sg13g2_buf_2
+xbcmp    cmp_clk    s_cmp_clk  vdd 0 sg13g2_buf_4
+xbst0    st0        s_st0      vdd 0 sg13g2_buf_2
+xbst1    st1        s_st1      vdd 0 sg13g2_buf_2
+xbst2    st2        s_st2      vdd 0 sg13g2_buf_2
+xbst3    st3        s_st3      vdd 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------------------
-* Inputs and DAC references through 100 ohm and 50 ohm
+* Bits, through the top level's bit buffers
 * ---------------------------------------------------------------------------
-* The input for conversion k is sampled during conversion k-1 and the
-* reference pair swaps between conversions.
-vu1p     u1p_s 0 pwl(0 {vdd/2+0.25} {30*s*1n} {vdd/2+0.25} {30*s*1n+100p} {vdd/2-0.25} {130*s*1n} {vdd/2-0.25} {130*s*1n+100p} {vdd/2+0.25} {230*s*1n} {vdd/2+0.25} {230*s*1n+100p} {vdd/2-0.25})
-ru1p     u1p_s u1p 100
-vr1p     r1p_s 0 pwl(0 {vdd/2-0.2} {90*s*1n} {vdd/2-0.2} {90*s*1n+100p} {vdd/2+0.2} {190*s*1n} {vdd/2+0.2} {190*s*1n+100p} {vdd/2-0.2} {290*s*1n} {vdd/2-0.2} {290*s*1n+100p} {vdd/2+0.2})
-rr1p     r1p_s r1p 50
-vu1n     u1n_s 0 pwl(0 {vdd/2-0.25} {30*s*1n} {vdd/2-0.25} {30*s*1n+100p} {vdd/2+0.25} {130*s*1n} {vdd/2+0.25} {130*s*1n+100p} {vdd/2-0.25} {230*s*1n} {vdd/2-0.25} {230*s*1n+100p} {vdd/2+0.25})
-ru1n     u1n_s u1n 100
-vr1n     r1n_s 0 pwl(0 {vdd/2+0.2} {90*s*1n} {vdd/2+0.2} {90*s*1n+100p} {vdd/2-0.2} {190*s*1n} {vdd/2-0.2} {190*s*1n+100p} {vdd/2+0.2} {290*s*1n} {vdd/2+0.2} {290*s*1n+100p} {vdd/2-0.2})
-rr1n     r1n_s r1n 50
-vu2p     u2p_s 0 pwl(0 {vdd/6+0.1} {30*s*1n} {vdd/6+0.1} {30*s*1n+100p} {vdd/6-0.1} {130*s*1n} {vdd/6-0.1} {130*s*1n+100p} {vdd/6+0.1} {230*s*1n} {vdd/6+0.1} {230*s*1n+100p} {vdd/6-0.1})
-ru2p     u2p_s u2p 100
-vr2p     r2p_s 0 pwl(0 {vdd/2-0.2} {90*s*1n} {vdd/2-0.2} {90*s*1n+100p} {vdd/2+0.2} {190*s*1n} {vdd/2+0.2} {190*s*1n+100p} {vdd/2-0.2} {290*s*1n} {vdd/2-0.2} {290*s*1n+100p} {vdd/2+0.2})
-rr2p     r2p_s r2p 50
-vu2n     u2n_s 0 pwl(0 {vdd/6-0.1} {30*s*1n} {vdd/6-0.1} {30*s*1n+100p} {vdd/6+0.1} {130*s*1n} {vdd/6+0.1} {130*s*1n+100p} {vdd/6-0.1} {230*s*1n} {vdd/6-0.1} {230*s*1n+100p} {vdd/6+0.1})
-ru2n     u2n_s u2n 100
-vr2n     r2n_s 0 pwl(0 {vdd/2+0.2} {90*s*1n} {vdd/2+0.2} {90*s*1n+100p} {vdd/2-0.2} {190*s*1n} {vdd/2-0.2} {190*s*1n+100p} {vdd/2+0.2} {290*s*1n} {vdd/2+0.2} {290*s*1n+100p} {vdd/2-0.2})
-rr2n     r2n_s r2n 50
+* V = -1-j, -1+j, 1-j, 1-j in conversions 0 to 3. They change at 46 ns, as
+* the latch does after the 45 ns strobe.
+vdi      s_di       0 pwl(0 0 {166*s*1n} 0 {166*s*1n+50p} {vdd})
+vdib     s_dib      0 pwl(0 {vdd} {166*s*1n} {vdd} {166*s*1n+50p} 0)
+vdq      s_dq       0 pwl(0 0 {66*s*1n} 0 {66*s*1n+50p} {vdd} {166*s*1n} {vdd} {166*s*1n+50p} 0)
+vdqb     s_dqb      0 pwl(0 {vdd} {66*s*1n} {vdd} {66*s*1n+50p} 0 {166*s*1n} 0 {166*s*1n+50p} {vdd})
 
-* The wire loads hold the network's wire plus three idle pair switches.
-* ---------------------------------------------------------------------------
-* int1 network, one path, switch sizes as in cint_net and refdac
-* ---------------------------------------------------------------------------
-xcs1p    ts1p bs1p cap_cmim w=5.72u l=22.88u
-xcd1p    td1p bd1p cap_cmim w=5.72u l=22.88u
-xci1p    ca1p cb1p cap_cmim w=5.72u l=68.64u
-xnsg1p   ts1p phi    g1p   0 sg13_lv_nmos w=2u l=0.13u
-xnsv1p   ts1p stop1  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xndg1p   td1p phi    g1p   0 sg13_lv_nmos w=2u l=0.13u
-xndv1p   td1p stop1  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnbu1p   bs1p sbot1  u1p 0   sg13_lv_nmos w=8u l=0.13u
-xpbu1p   bs1p sbot1b u1p vdd sg13_lv_pmos w=8u l=0.13u
-xnbr1p   bd1p phi    r1p 0   sg13_lv_nmos w=4u l=0.13u
-xpbr1p   bd1p phib   r1p vdd sg13_lv_pmos w=4u l=0.13u
-xnpg1p   ca1p conn1  g1p   0 sg13_lv_nmos w=4u l=0.13u
-xnpo1p   cb1p conn1  o1p   0 sg13_lv_nmos w=4u l=0.13u
-xwg1p    g1p 0 cparasitic c=16f
-xwo1p    o1p 0 cparasitic c=20f
-xcs1n    ts1n bs1n cap_cmim w=5.72u l=22.88u
-xcd1n    td1n bd1n cap_cmim w=5.72u l=22.88u
-xci1n    ca1n cb1n cap_cmim w=5.72u l=68.64u
-xnsg1n   ts1n phi    g1n   0 sg13_lv_nmos w=2u l=0.13u
-xnsv1n   ts1n stop1  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xndg1n   td1n phi    g1n   0 sg13_lv_nmos w=2u l=0.13u
-xndv1n   td1n stop1  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnbu1n   bs1n sbot1  u1n 0   sg13_lv_nmos w=8u l=0.13u
-xpbu1n   bs1n sbot1b u1n vdd sg13_lv_pmos w=8u l=0.13u
-xnbr1n   bd1n phi    r1n 0   sg13_lv_nmos w=4u l=0.13u
-xpbr1n   bd1n phib   r1n vdd sg13_lv_pmos w=4u l=0.13u
-xnpg1n   ca1n conn1  g1n   0 sg13_lv_nmos w=4u l=0.13u
-xnpo1n   cb1n conn1  o1n   0 sg13_lv_nmos w=4u l=0.13u
-xwg1n    g1n 0 cparasitic c=16f
-xwo1n    o1n 0 cparasitic c=20f
-xnbx1     bs1p phi   bs1n 0   sg13_lv_nmos w=8u l=0.13u
-xpbx1     bs1p phib  bs1n vdd sg13_lv_pmos w=8u l=0.13u
-xnde1     bd1p sbot1  bd1n 0   sg13_lv_nmos w=4u l=0.13u
-xpde1     bd1p sbot1b bd1n vdd sg13_lv_pmos w=4u l=0.13u
-xa1       g1p g1n o1p o1n vtgn vtgp vocm rst1 rst1b vdda1 0 ringamp
+xbi      bi         s_di       vdd 0 sg13g2_buf_2
+xbib     bib        s_dib      vdd 0 sg13g2_buf_2
+xbq      bq         s_dq       vdd 0 sg13g2_buf_2
+xbqb     bqb        s_dqb      vdd 0 sg13g2_buf_2
+xwbi     bi         0 cparasitic c=8f
+xwbib    bib        0 cparasitic c=8f
+xwbq     bq         0 cparasitic c=8f
+xwbqb    bqb        0 cparasitic c=8f
 
 * ---------------------------------------------------------------------------
-* int2 network, one path, switch sizes as in cint_net and refdac
+* int1 inputs around vcm through 500 ohm
 * ---------------------------------------------------------------------------
-xcs2p    ts2p bs2p cap_cmim w=5.72u l=11.44u
-xcd2p    td2p bd2p cap_cmim w=5.72u l=11.44u
-xci2p    ca2p cb2p cap_cmim w=5.72u l=22.88u
-xnsg2p   ts2p phi    g2p   0 sg13_lv_nmos w=2u l=0.13u
-xnsv2p   ts2p stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xndg2p   td2p phi    g2p   0 sg13_lv_nmos w=2u l=0.13u
-xndv2p   td2p stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnbu2p   bs2p sbot2  u2p 0   sg13_lv_nmos w=8u l=0.13u
-xpbu2p   bs2p sbot2b u2p vdd sg13_lv_pmos w=8u l=0.13u
-xnbr2p   bd2p phi    r2p 0   sg13_lv_nmos w=4u l=0.13u
-xpbr2p   bd2p phib   r2p vdd sg13_lv_pmos w=4u l=0.13u
-xnpg2p   ca2p conn2  g2p   0 sg13_lv_nmos w=4u l=0.13u
-xnpo2p   cb2p conn2  o2p   0 sg13_lv_nmos w=4u l=0.13u
-xwg2p    g2p 0 cparasitic c=16f
-xwo2p    o2p 0 cparasitic c=20f
-xcs2n    ts2n bs2n cap_cmim w=5.72u l=11.44u
-xcd2n    td2n bd2n cap_cmim w=5.72u l=11.44u
-xci2n    ca2n cb2n cap_cmim w=5.72u l=22.88u
-xnsg2n   ts2n phi    g2n   0 sg13_lv_nmos w=2u l=0.13u
-xnsv2n   ts2n stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xndg2n   td2n phi    g2n   0 sg13_lv_nmos w=2u l=0.13u
-xndv2n   td2n stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnbu2n   bs2n sbot2  u2n 0   sg13_lv_nmos w=8u l=0.13u
-xpbu2n   bs2n sbot2b u2n vdd sg13_lv_pmos w=8u l=0.13u
-xnbr2n   bd2n phi    r2n 0   sg13_lv_nmos w=4u l=0.13u
-xpbr2n   bd2n phib   r2n vdd sg13_lv_pmos w=4u l=0.13u
-xnpg2n   ca2n conn2  g2n   0 sg13_lv_nmos w=4u l=0.13u
-xnpo2n   cb2n conn2  o2n   0 sg13_lv_nmos w=4u l=0.13u
-xwg2n    g2n 0 cparasitic c=16f
-xwo2n    o2n 0 cparasitic c=20f
-xnbx2     bs2p phi   bs2n 0   sg13_lv_nmos w=8u l=0.13u
-xpbx2     bs2p phib  bs2n vdd sg13_lv_pmos w=8u l=0.13u
-xnde2     bd2p sbot2  bd2n 0   sg13_lv_nmos w=4u l=0.13u
-xpde2     bd2p sbot2b bd2n vdd sg13_lv_pmos w=4u l=0.13u
-xa2       g2p g2n o2p o2n vtgn vtgp vocm rst2 rst2b vdda2 0 ringamp
+* U = 0.38-0.20j, 0.10+0.20j and -0.38-0.70j V, sampled in conversions 0 to
+* 2. With the bits above, X1 = 0.30+0.36j, -0.10+0.10j, -0.20+0.10j and
+* -0.36-0.30j V, and X2 = -0.30+0.15j, -0.10-0.28j, 0.13-0.35j and
+* 0.25-0.12j V, so the steps span 100 to 360 mV in both directions.
+vinip    s_inip   0 pwl(0 {vdd/2+0.19} {100*s*1n} {vdd/2+0.19} {100*s*1n+100p} {vdd/2+0.05} {200*s*1n} {vdd/2+0.05} {200*s*1n+100p} {vdd/2-0.19} {300*s*1n} {vdd/2-0.19} {300*s*1n+100p} {vdd/2-0.19})
+rinip    s_inip   inip 500
+vinin    s_inin   0 pwl(0 {vdd/2-0.19} {100*s*1n} {vdd/2-0.19} {100*s*1n+100p} {vdd/2-0.05} {200*s*1n} {vdd/2-0.05} {200*s*1n+100p} {vdd/2+0.19} {300*s*1n} {vdd/2+0.19} {300*s*1n+100p} {vdd/2+0.19})
+rinin    s_inin   inin 500
+vinqp    s_inqp   0 pwl(0 {vdd/2-0.1} {100*s*1n} {vdd/2-0.1} {100*s*1n+100p} {vdd/2+0.1} {200*s*1n} {vdd/2+0.1} {200*s*1n+100p} {vdd/2-0.35} {300*s*1n} {vdd/2-0.35} {300*s*1n+100p} {vdd/2-0.35})
+rinqp    s_inqp   inqp 500
+vinqn    s_inqn   0 pwl(0 {vdd/2+0.1} {100*s*1n} {vdd/2+0.1} {100*s*1n+100p} {vdd/2-0.1} {200*s*1n} {vdd/2-0.1} {200*s*1n+100p} {vdd/2+0.35} {300*s*1n} {vdd/2+0.35} {300*s*1n+100p} {vdd/2+0.35})
+rinqn    s_inqn   inqn 500
 
 * ---------------------------------------------------------------------------
-* Loads: int2's input capacitors on int1, a comparator input on int2
+* Integrators, int2 on int1's outputs, comparators on int2
 * ---------------------------------------------------------------------------
-xlcp      ltp lbp cap_cmim w=5.72u l=11.44u
-xnlop     lbp sbot2  o1p 0   sg13_lv_nmos w=8u l=0.13u
-xplop     lbp sbot2b o1p vdd sg13_lv_pmos w=8u l=0.13u
-xnlvp     ltp stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnlgp     ltp phi    vocm 0 sg13_lv_nmos w=2u l=0.13u
-xcmpp     o2p 0 cparasitic c=10f
-xlcn      ltn lbn cap_cmim w=5.72u l=11.44u
-xnlon     lbn sbot2  o1n 0   sg13_lv_nmos w=8u l=0.13u
-xplon     lbn sbot2b o1n vdd sg13_lv_pmos w=8u l=0.13u
-xnlvn     ltn stop2  vocm 0 sg13_lv_nmos w=1u l=0.13u
-xnlgn     ltn phi    vocm 0 sg13_lv_nmos w=2u l=0.13u
-xcmpn     o2n 0 cparasitic c=10f
-xnlx      lbp phi  lbn 0   sg13_lv_nmos w=8u l=0.13u
-xplx      lbp phib lbn vdd sg13_lv_pmos w=8u l=0.13u
+xint1    inip inin inqp inqn o1ip o1in o1qp o1qn bi bib bq bqb
++        hold1 st0 st1 st2 st3 phi_int samp_top samp_bot vrefp vrefn vtgn vtgp vocm vddint 0 cint1
+xint2    o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn bi bib bq bqb
++        hold2 st0 st1 st2 st3 phi_int samp_top samp_bot vrefp vrefn vtgn vtgp vocm vddint 0 cint2
+xcmpi    o2ip o2in cmp_clk li lib vdd 0 strongarm
+xcmpq    o2qp o2qn cmp_clk lq lqb vdd 0 strongarm
 
-* empty pairs, DAC plates at vcm
-.ic v(ca1p)={vdd/6} v(cb1p)={vdd/6} v(bd1p)={vdd/2} v(ca1n)={vdd/6} v(cb1n)={vdd/6} v(bd1n)={vdd/2} v(ca2p)={vdd/6} v(cb2p)={vdd/6} v(bd2p)={vdd/2} v(ca2n)={vdd/6} v(cb2n)={vdd/6} v(bd2n)={vdd/2}
+* ---------------------------------------------------------------------------
+* State at time zero
+* ---------------------------------------------------------------------------
+* Pairs empty, top plates at vocm, DAC plates equalised at vcm, the input
+* plates holding the first samples, and both latches set, so the run does
+* not hang on the failed operating point.
+.ic v(xint1.xnet.apg)={0.225*vdd} v(xint1.xnet.apo)={0.225*vdd} v(xint1.xnet.ang)={0.225*vdd} v(xint1.xnet.ano)={0.225*vdd}
+.ic v(xint1.xnet.bpg)={0.225*vdd} v(xint1.xnet.bpo)={0.225*vdd} v(xint1.xnet.bng)={0.225*vdd} v(xint1.xnet.bno)={0.225*vdd}
+.ic v(xint2.xnet.apg)={0.225*vdd} v(xint2.xnet.apo)={0.225*vdd} v(xint2.xnet.ang)={0.225*vdd} v(xint2.xnet.ano)={0.225*vdd}
+.ic v(xint2.xnet.bpg)={0.225*vdd} v(xint2.xnet.bpo)={0.225*vdd} v(xint2.xnet.bng)={0.225*vdd} v(xint2.xnet.bno)={0.225*vdd}
+.ic v(xint1.xnet.tip)={0.225*vdd} v(xint1.xnet.tin)={0.225*vdd} v(xint1.xnet.tqp)={0.225*vdd} v(xint1.xnet.tqn)={0.225*vdd}
+.ic v(xint2.xnet.tip)={0.225*vdd} v(xint2.xnet.tin)={0.225*vdd} v(xint2.xnet.tqp)={0.225*vdd} v(xint2.xnet.tqn)={0.225*vdd}
+.ic v(xint1.xdac.tip)={0.225*vdd} v(xint1.xdac.tin)={0.225*vdd} v(xint1.xdac.tqp)={0.225*vdd} v(xint1.xdac.tqn)={0.225*vdd}
+.ic v(xint2.xdac.tip)={0.225*vdd} v(xint2.xdac.tin)={0.225*vdd} v(xint2.xdac.tqp)={0.225*vdd} v(xint2.xdac.tqn)={0.225*vdd}
+.ic v(xint1.xdac.bip)={vdd/2} v(xint1.xdac.bin)={vdd/2} v(xint1.xdac.bqp)={vdd/2} v(xint1.xdac.bqn)={vdd/2}
+.ic v(xint2.xdac.bip)={vdd/2} v(xint2.xdac.bin)={vdd/2} v(xint2.xdac.bqp)={vdd/2} v(xint2.xdac.bqn)={vdd/2}
+.ic v(xint1.xnet.bip)={vdd/2+0.25} v(xint2.xnet.bip)={0.225*vdd-0.1}
+.ic v(xint1.xnet.bin)={vdd/2-0.25} v(xint2.xnet.bin)={0.225*vdd+0.1}
+.ic v(xint1.xnet.bqp)={vdd/2+0.34} v(xint2.xnet.bqp)={0.225*vdd-0.05}
+.ic v(xint1.xnet.bqn)={vdd/2-0.34} v(xint2.xnet.bqn)={0.225*vdd+0.05}
+.ic v(li)={vdd} v(lib)=0 v(lq)={vdd} v(lqb)=0
+.ic v(xcmpi.lp)=0 v(xcmpi.ln)=0 v(xcmpq.lp)=0 v(xcmpq.ln)=0
 
 .control
-set num_threads=1
-* companion run with every phase 8 times longer gives the final values
-alterparam s=8
-reset
-tran 0.8n 3360n
-let vd1 = v(o1p)-v(o1n)
-let vd2 = v(o2p)-v(o2n)
-meas tran f1k0 find vd1 at=479n
-meas tran f2k0 find vd2 at=479n
-meas tran f1k1 find vd1 at=1279n
-meas tran f2k1 find vd2 at=1279n
-meas tran f1k2 find vd1 at=2079n
-meas tran f2k2 find vd2 at=2079n
-meas tran f1k3 find vd1 at=2879n
-meas tran f2k3 find vd2 at=2879n
-set slow = $curplot
+save o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn vocm vtgn vtgp vddint#branch
 
+* companion run, every phase four times longer, gives the final values
+alterparam s=4
+reset
+tran 0.4n 1440n 0 0.8n
+set slow = $curplot
+let d1i = o1ip - o1in
+let d1q = o1qp - o1qn
+let d2i = o2ip - o2in
+let d2q = o2qp - o2qn
+foreach k 0 1 2 3
+  let tf = (4*(20 + 100*$k) + 159)*1n
+  foreach p 1i 1q 2i 2q
+    meas tran ff find d$p at=$&tf
+    let fin{$p}_$k = ff
+  end
+end
+
+* normal run
 alterparam s=1
 reset
-tran 0.1n 420n
-let vd1 = v(o1p)-v(o1n)
-let vd2 = v(o2p)-v(o2n)
-let tns = time*1e9
+tran 0.1n 421n 0 0.2n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn vocm
+let d1i = o1ip - o1in
+let d1q = o1qp - o1qn
+let d2i = o2ip - o2in
+let d2q = o2qp - o2qn
+let worst = vector(12)
 echo
-echo "conv amp  final_mv  settle_ns  ring_mv  reset_p_mv  reset_n_mv"
-let fin = {$slow}.f1k0
-let err = abs(vd1 - fin)
-let win = (tns ge 20) * (tns le 60)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 20)
-let win = (tns ge 55) * (tns le 60)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 115) * (tns le 119.8)
-let rp = (vecmax(v(o1p) * win - 9 * (1 - win)) - vecmin(v(o1p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o1n) * win - 9 * (1 - win)) - vecmin(v(o1n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "0    int1  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f2k0
-let err = abs(vd2 - fin)
-let win = (tns ge 20) * (tns le 60)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 20)
-let win = (tns ge 55) * (tns le 60)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 115) * (tns le 119.8)
-let rp = (vecmax(v(o2p) * win - 9 * (1 - win)) - vecmin(v(o2p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o2n) * win - 9 * (1 - win)) - vecmin(v(o2n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "0    int2  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f1k1
-let err = abs(vd1 - fin)
-let win = (tns ge 120) * (tns le 160)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 120)
-let win = (tns ge 155) * (tns le 160)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 215) * (tns le 219.8)
-let rp = (vecmax(v(o1p) * win - 9 * (1 - win)) - vecmin(v(o1p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o1n) * win - 9 * (1 - win)) - vecmin(v(o1n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "1    int1  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f2k1
-let err = abs(vd2 - fin)
-let win = (tns ge 120) * (tns le 160)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 120)
-let win = (tns ge 155) * (tns le 160)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 215) * (tns le 219.8)
-let rp = (vecmax(v(o2p) * win - 9 * (1 - win)) - vecmin(v(o2p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o2n) * win - 9 * (1 - win)) - vecmin(v(o2n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "1    int2  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f1k2
-let err = abs(vd1 - fin)
-let win = (tns ge 220) * (tns le 260)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 220)
-let win = (tns ge 255) * (tns le 260)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 315) * (tns le 319.8)
-let rp = (vecmax(v(o1p) * win - 9 * (1 - win)) - vecmin(v(o1p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o1n) * win - 9 * (1 - win)) - vecmin(v(o1n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "2    int1  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f2k2
-let err = abs(vd2 - fin)
-let win = (tns ge 220) * (tns le 260)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 220)
-let win = (tns ge 255) * (tns le 260)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 315) * (tns le 319.8)
-let rp = (vecmax(v(o2p) * win - 9 * (1 - win)) - vecmin(v(o2p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o2n) * win - 9 * (1 - win)) - vecmin(v(o2n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "2    int2  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f1k3
-let err = abs(vd1 - fin)
-let win = (tns ge 320) * (tns le 360)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 320)
-let win = (tns ge 355) * (tns le 360)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 415) * (tns le 419.8)
-let rp = (vecmax(v(o1p) * win - 9 * (1 - win)) - vecmin(v(o1p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o1n) * win - 9 * (1 - win)) - vecmin(v(o1n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "3    int1  $&fmv  $&st  $&rg  $&rp  $&rn"
-let fin = {$slow}.f2k3
-let err = abs(vd2 - fin)
-let win = (tns ge 320) * (tns le 360)
-let late = vecmax((err gt 1m) * win * tns)
-let st = (late gt 0) * (late - 320)
-let win = (tns ge 355) * (tns le 360)
-let rg = vecmax(err * win) * 1e3
-let win = (tns ge 415) * (tns le 419.8)
-let rp = (vecmax(v(o2p) * win - 9 * (1 - win)) - vecmin(v(o2p) * win + 9 * (1 - win))) * 1e3
-let rn = (vecmax(v(o2n) * win - 9 * (1 - win)) - vecmin(v(o2n) * win + 9 * (1 - win))) * 1e3
-let fmv = fin * 1e3
-echo "3    int2  $&fmv  $&st  $&rg  $&rp  $&rn"
-meas tran i1 avg i(vdda1) from=120n to=220n
-meas tran i2 avg i(vdda2) from=120n to=220n
+echo "conv path final_mv settle_ns ring_mv reset_pp_mv start_mv cm35_mv lo35_v hi35_v min_v max_v"
+foreach k 0 1 2 3
+  let t0 = (20 + 100*$k)*1n
+  let win = (time ge t0) * (time le t0 + 40n)
+  let win5 = (time ge t0 + 35n) * (time le t0 + 40n)
+  let winr = (time ge t0 + 95n) * (time le t0 + 100n)
+  foreach p 1i 1q 2i 2q
+    let fin = {$slow}.fin{$p}_$k
+    let err = abs(d$p - fin)
+    let late = vecmax((err gt 1m) * win * time)
+    let st = (late gt 0) * (late - t0) * 1e9
+    let rg = vecmax(err * win5) * 1e3
+    let op = o{$p}p
+    let on = o{$p}n
+    let rp = vecmax(op * winr - 9 * (1 - winr)) - vecmin(op * winr + 9 * (1 - winr))
+    let rn = vecmax(on * winr - 9 * (1 - winr)) - vecmin(on * winr + 9 * (1 - winr))
+    let rr = ((rp gt rn) * rp + (rp le rn) * rn) * 1e3
+    meas tran sp find op at=$&t0
+    meas tran sn find on at=$&t0
+    meas tran sv find vocm at=$&t0
+    let s1 = abs(sp - sv)
+    let s2 = abs(sn - sv)
+    let sm = ((s1 gt s2) * s1 + (s1 le s2) * s2) * 1e3
+    let t35 = t0 + 35n
+    meas tran cp find op at=$&t35
+    meas tran cn find on at=$&t35
+    meas tran cv find vocm at=$&t35
+    let cm = ((cp + cn) / 2 - cv) * 1e3
+    let lo = (cp lt cn) * cp + (cp ge cn) * cn
+    let hi = (cp lt cn) * cn + (cp ge cn) * cp
+    let mn = vecmin(op * win + 9 * (1 - win))
+    let mn2 = vecmin(on * win + 9 * (1 - win))
+    let mn = (mn lt mn2) * mn + (mn ge mn2) * mn2
+    let mx = vecmax(op * win - 9 * (1 - win))
+    let mx2 = vecmax(on * win - 9 * (1 - win))
+    let mx = (mx gt mx2) * mx + (mx le mx2) * mx2
+    let fmv = fin * 1e3
+    echo "$k    $p   $&fmv  $&st  $&rg  $&rr  $&sm  $&cm  $&lo  $&hi  $&mn  $&mx"
+  end
+end
+echo
+meas tran iint avg vddint#branch from=120n to=320n
+meas tran vsup find v(vddint) at=200n
+let pint = -iint * vsup * 1e6
+echo "power_uw int1+int2 $&pint"
 print vtgn[0] vtgp[0] vocm[0]
-let pw1 = -i1 * v(vdd)[0] * 1e6
-let pw2 = -i2 * v(vdd)[0] * 1e6
-echo "power_uw int1 $&pw1 int2 $&pw2"
 rusage totcputime
 .endc
-
-* ---------------------------------------------------------------------------
-* pass: settle_ns <= 35, ring_mv < 0.5, reset_p_mv and reset_n_mv < 0.5
-* ---------------------------------------------------------------------------
 .end

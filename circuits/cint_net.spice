@@ -2,9 +2,9 @@
 * cint_net.spice    complex-integrator capacitor network and swap switches
 * ---------------------------------------------------------------------------
 .subckt cint_net vip vin vqp vqn gip gin gqp gqn oip oin oqp oqn
-+ phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vocm vdd vss ns=4 ni=12
++ phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vocm vdd vss ns=4 ni=12 wn=8u wp=8u
 
-* The virtual ground and the outputs sit at vocm, about vdd/6, not at vcm. A
+* The virtual ground and the outputs sit at vocm, 0.225 of vdd, not at vcm. A
 * transmission gate at mid-rail is near 100 kohm at ss, 1.08 V and -20 C, so
 * every switch on the virtual ground and on the outputs is an NMOS near ground.
 
@@ -44,21 +44,24 @@ xnsqn     tqn   stop   vocm  vss sg13_lv_nmos  w=1u   l=0.13u
 * ---------------------------------------------------------------------------
 * Bottom plates on the input while sampling, shorted in pairs during phi
 * ---------------------------------------------------------------------------
-* The input of int1 sits at vcm, where these gates are weakest, so they
-* are wide. Shorting the pair moves only the differential charge, so the
-* input common mode never reaches the integrators.
-xnbip     bip   sbot   vip   vss sg13_lv_nmos  w=8u   l=0.13u
-xpbip     bip   sbotb  vip   vdd sg13_lv_pmos  w=8u   l=0.13u
-xnbin     bin   sbot   vin   vss sg13_lv_nmos  w=8u   l=0.13u
-xpbin     bin   sbotb  vin   vdd sg13_lv_pmos  w=8u   l=0.13u
-xnxi      bip   phi    bin   vss sg13_lv_nmos  w=8u   l=0.13u
-xpxi      bip   phib   bin   vdd sg13_lv_pmos  w=8u   l=0.13u
-xnbqp     bqp   sbot   vqp   vss sg13_lv_nmos  w=8u   l=0.13u
-xpbqp     bqp   sbotb  vqp   vdd sg13_lv_pmos  w=8u   l=0.13u
-xnbqn     bqn   sbot   vqn   vss sg13_lv_nmos  w=8u   l=0.13u
-xpbqn     bqn   sbotb  vqn   vdd sg13_lv_pmos  w=8u   l=0.13u
-xnxq      bqp   phi    bqn   vss sg13_lv_nmos  w=8u   l=0.13u
-xpxq      bqp   phib   bqn   vdd sg13_lv_pmos  w=8u   l=0.13u
+* Shorting the pair moves only the differential charge, so the input common
+* mode never reaches the integrators. int1's input sits at vcm, where these
+* gates are weakest, so they are wide (wn, wp). int2's input is int1's output,
+* below about 0.45 V, so it takes narrow NMOS gates and ties the PMOS off:
+* wide off gates there leaked millivolts per phase at ff and 85 C.
+xnbip     bip   sbot   vip   vss sg13_lv_nmos  w={wn} l=0.13u
+xpbip     bip   sbotb  vip   vdd sg13_lv_pmos  w={wp} l=0.13u
+xnbin     bin   sbot   vin   vss sg13_lv_nmos  w={wn} l=0.13u
+xpbin     bin   sbotb  vin   vdd sg13_lv_pmos  w={wp} l=0.13u
+xnxi      bip   phi    bin   vss sg13_lv_nmos  w={wn} l=0.13u
+xpxi      bip   phib   bin   vdd sg13_lv_pmos  w={wp} l=0.13u
+xnbqp     bqp   sbot   vqp   vss sg13_lv_nmos  w={wn} l=0.13u
+xpbqp     bqp   sbotb  vqp   vdd sg13_lv_pmos  w={wp} l=0.13u
+xnbqn     bqn   sbot   vqn   vss sg13_lv_nmos  w={wn} l=0.13u
+xpbqn     bqn   sbotb  vqn   vdd sg13_lv_pmos  w={wp} l=0.13u
+xnxq      bqp   phi    bqn   vss sg13_lv_nmos  w={wn} l=0.13u
+xpxq      bqp   phib   bqn   vdd sg13_lv_pmos  w={wp} l=0.13u
+
 
 * ---------------------------------------------------------------------------
 * Pair A switches, one NMOS per plate and mode
