@@ -19,7 +19,7 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option reltol=1e-4
-.param s=1 tcode=8
+.param s=1 tcode=14
 
 * ---------------------------------------------------------------------------
 * Supplies, references and trim
@@ -144,7 +144,9 @@ xcmpq    o2qp o2qn cmp_clk lq lqb vdd 0 strongarm
 .control
 save o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn vocm vtgn vtgp vddint#branch
 
-* companion run, every phase four times longer, gives the final values
+* companion run
+* Every phase is four times longer, and the value 1 ns before the end of
+* its integration is the final value of each step.
 alterparam s=4
 reset
 tran 0.4n 1440n 0 0.8n
@@ -173,7 +175,13 @@ let d1i = o1ip - o1in
 let d1q = o1qp - o1qn
 let d2i = o2ip - o2in
 let d2q = o2qp - o2qn
-let worst = vector(12)
+
+* figures per conversion and path
+* settle_ns: last time outside 1 mV of final; ring_mv: largest error in 35
+* to 40 ns; reset_pp_mv: larger single-output movement in the last 5 ns of
+* reset; start_mv: largest output offset from vocm as integration starts;
+* cm35_mv: output common mode against vocm at 35 ns; lo35_v, hi35_v: the
+* outputs at 35 ns; min_v, max_v: their extremes over the integration.
 echo
 echo "conv path final_mv settle_ns ring_mv reset_pp_mv start_mv cm35_mv lo35_v hi35_v min_v max_v"
 foreach k 0 1 2 3
@@ -215,6 +223,8 @@ foreach k 0 1 2 3
     echo "$k    $p   $&fmv  $&st  $&rg  $&rr  $&sm  $&cm  $&lo  $&hi  $&mn  $&mx"
   end
 end
+
+* power of int1 and int2 over two conversions
 echo
 meas tran iint avg vddint#branch from=120n to=320n
 meas tran vsup find v(vddint) at=200n
@@ -223,4 +233,9 @@ echo "power_uw int1+int2 $&pint"
 print vtgn[0] vtgp[0] vocm[0]
 rusage totcputime
 .endc
+
+* ---------------------------------------------------------------------------
+* pass: settle_ns <= 35, ring_mv < 0.5, reset_pp_mv < 0.5, |cm35_mv| <= 20,
+* and lo35_v, hi35_v inside the pair switches' range
+* ---------------------------------------------------------------------------
 .end

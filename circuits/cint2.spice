@@ -19,5 +19,4 @@ xdac    gip gin gqp gqn dqb dq di dib phi phib stop sbot sbotb vrefp vrefn vocm 
 
 xampi   gip gin oip oin vtgn vtgp vocm rst rstb vdd vss ringamp
 xampq   gqp gqn oqp oqn vtgn vtgp vocm rst rstb vdd vss ringamp
-
 .ends cint2

@@ -1,50 +1,82 @@
 <!-- ------------------------------------------------------------------------
-     ringamp-stability.md    ring amplifier limit cycles, slow tails, open rows
+     ringamp-stability.md    ring amplifier design, trim code and open rows
 ------------------------------------------------------------------------- -->
-# Ring amplifier stability
+# Ring amplifier
 
-## Design
+## 1 Design
 
-Each half of the amplifier is a diode-loaded first inverter, a second inverter whose drains
-are split by the dead-zone gate, and a small output inverter with a 200 fF MIM capacitor on
-the output. Stages 1 and 2 use L = 0.5 um. The reset ties the port to vocm and the output to
-the first gate through an 8u/8u gate with L = 0.3 um. A switched-capacitor CMFB senses the two
-outputs against vocm and feeds the first gates through 20 fF.
+Each half of the amplifier is a diode-loaded first inverter (gain near 3), a second
+inverter whose drains are split by the dead-zone transmission gate, and a small output
+inverter. Stages 1 and 2 use the same length (0.18 um), so the level at which reset
+auto-zeroes stage 1 is also the level at which stage 2 and the output stage balance. In a DC
+sweep of one half at code 14 the two differ by 2.8 to 4.5 mV over the four corners. Reset never closes the
+three inverters into a loop (see the note on the reset). The CMFB senses the outputs through
+50 fF and feeds both first gates through 20 fF. Each amplifier decouples vocm with 400 fF.
 
-## What failed, in the order it was met
+The amplifier has 31 MOS devices (14 per half, a shared output-stage header and footer, and
+the cmx reset switch), 7 MIM capacitors and 5 wire loads. int1 and int2 use the same
+amplifier, with no parameter.
 
-1. Three minimum-length inverters with a 0.3 um dead-zone gate limit-cycled in reset and
-   during integration at every code, up to 0.9 V peak to peak. The first two stages had a
-   gain near 400, so the output stage went from off to fully on within about 1 mV of input,
-   and the overshoot (slew rate times the delay of stages 1 and 2) was far larger than the
-   dead zone. The diode load on stage 1 (gain near 2), a weaker output stage (0.15u/0.5u
-   and 0.3u/0.5u) and the output capacitor removed these cycles at tt.
-2. With the dead-zone gate weak, the far split node charges only through the gate, so at
-   ss, 1.08 V and -20 C the output stage took 10 to 20 ns to turn on. Raising the code
-   brought back the reset cycle. Stages 1 and 2 at minimum length carry 10x less current at
-   mid-rail there than at tt, so L = 0.5 um was chosen, which narrows that spread to about 4x.
-3. The reset gate and the input capacitor form a pole in the reset loop. At mid-rail and
-   ss, -20 C the gate is near 100 kohm per um, so a 4u gate with 200 fF put that pole near
-   20 MHz. The input capacitor is now 100 fF and the gate 8u/8u.
-4. With vocm at vdd/6 the low output of a 300 mV step sits near 30 mV, where the output NMOS
-   has no drain voltage left, and the last millivolts took over 25 ns at tt. The ladder's
-   vocm tap is at 0.225 of vdd, which keeps both outputs between about 0.1 V and 0.42 V.
-5. Charge injection of the reset gate shifted the virtual ground by 20 to 30 mV with a weak
-   CMFB, and the common mode would settle near a rail. Equal NMOS and PMOS widths in the reset
-   gate and cf/cc = 0.2 keep the output common mode within about 30 mV of vocm.
+## 2 Trim code
 
-## Rows still open
+The dead zone follows the current of stage 2 times the resistance of the gate, so at one
+code it moves with corner. A DC and AC analysis of one half at its balance point (the loop
+broken at the output, beta 0.44, 0.4 pF) was used to choose the gate's length and the code,
+before any transient. The table below gives the unity-gain frequency and phase margin at
+code 14 for the final sizes.
 
-At tt and code 8 the settle bench gives 13 ns in int1 and 18 ns in int2 for the reference
-step. The rows that still fail are given below.
+| Corner | Unity gain (MHz) | Phase margin (deg) | Loop gain at 100 kHz |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 72 | 65 | 144 |
+| ss, 1.08 V, -20 C | 25 | 63 | 52 |
+| ss, 1.08 V, 85 C | 30 | 69 | 59 |
+| ff, 1.32 V, 85 C | 30 | 86 | 55 |
 
-| Corner | Cause |
-|---|---|
-| tt, conversions after the first | the dead zone freezes the output at a point that depends on its approach, so the normal and stretched runs differ by up to 5 mV in int2 |
-| ss, -20 C | codes below 8 are too slow, codes from 8 up limit-cycle in reset |
-| ss, 85 C | slow tail, 2 to 12 mV left at 35 ns |
-| ff, 85 C | 1 to 2 mV drift over the stretched phase, through the off 8u/8u gates of int2's input capacitors and their shorting gate |
+With the gate at L = 0.13 um the spread over the four corners was 70 to 1 at code 8; with
+L = 0.33 um and the stages at 0.18 um it is 3 to 1 from code 12 up, because near the top of
+the ladder the gate's drive, like the output stage's, follows vdd less two thresholds. Code
+14 is the lowest code at which ss, 1.08 V, -20 C reaches 25 MHz, and it leaves one code
+above it and six below it for the trim at 27 C.
 
-The freeze and the slow tail are two sides of one choice. A dead zone wide enough to keep the
-reset loop free of cycles at -20 C leaves the output stage nearly off at the balance point,
-so the final approach is slow and its end point is not unique.
+## 3 Results at code 14
+
+The table below gives the worst figures of benches/ringamp_step.sp over four conversions
+(steps of 100 to 360 mV in both directions), against a companion run with every phase four
+times longer. Settling is the time after which the output stays within 1 mV of the
+companion's final value, ringing the largest deviation from it in 35 to 40 ns, reset the
+largest movement of a single output in the last 5 ns of reset, and the common mode is taken
+at 35 ns against vocm.
+
+| Corner | Block | Settling (ns) | First step (ns) | Ringing (mV) | Reset (mV) | Common mode (mV) | Outputs at 35 ns (V) | Steps missed |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | int1 | 17.3 | 17.3 | 0.06 | 0.32 | 4.8 | 0.086 to 0.451 | 0 of 8 |
+| | int2 | 10.2 | 9.9 | 0.38 | 0.32 | 13.3 | 0.080 to 0.431 | 0 of 8 |
+| ss, 1.08 V, -20 C | int1 | 40 | 20.9 | 1.13 | 0.11 | 5.1 | 0.060 to 0.424 | 4 of 8 |
+| | int2 | 40 | 21.3 | 11.0 | 0.11 | 15.2 | 0.053 to 0.395 | 6 of 8 |
+| ss, 1.08 V, 85 C | int1 | 38.5 | 38.5 | 1.90 | 0.25 | 8.0 | 0.063 to 0.428 | 1 of 8 |
+| | int2 | 40 | 21.1 | 6.9 | 0.25 | 7.9 | 0.061 to 0.410 | 6 of 8 |
+| ff, 1.32 V, 85 C | int1 | 28.3 | 28.3 | 0.38 | 0.17 | 4.1 | 0.110 to 0.469 | 0 of 8 |
+| | int2 | 40 | 21.1 | 6.5 | 0.17 | 17.3 | 0.105 to 0.447 | 6 of 8 |
+
+The first conversion starts from empty pairs, so its steps (int1 300 and 360 mV, int2 300
+and 150 mV) are the clean reference steps: every one settles within 35 ns except int1's
+360 mV step at ss, 1.08 V, 85 C (38.5 ns). The later conversions start from pairs written in
+hold, and the misses there come from the hold phase (see the note on hold). The reset
+movement is below 0.35 mV everywhere and no limit cycle appears in reset at any corner. The
+output common mode stays within 18 mV of vocm, and both outputs stay between 50 mV and
+0.47 V.
+
+## 4 Power
+
+The step deck gives the integrators a supply of their own. Over two conversions at tt,
+1.2 V, 27 C the four ring amplifiers of int1 and int2, with their drivers and the DAC delay
+gates, drew 338 uW, so the eight amplifiers take about 0.68 mW. A DC operating point of one
+half at its balance point gives 14 uA in stage 1, 20 uA in stage 2 and 0.2 uA in the output
+stage, 82 uW per amplifier. At ff, 1.32 V, 85 C the same four amplifiers drew 889 uW.
+
+## 5 Rows still open
+
+The settling and ringing rows miss at the slow and fast corners in the conversions that
+start from a pair written in hold, int2 worst. The cause and the attempts are in the note on
+hold. int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in
+31.9 ns.
