@@ -56,18 +56,20 @@ more than 0.5 mV.
 | 4 | a track-and-hold on phi_int (0.5u NMOS, 50 fF) ahead of the comparators, in the deck alone | ss, 1.08 V, -20 C, code 14 | 8.8 | 3 misses | removes the strobe's kick, which is not the main disturbance |
 | 5 | output stage doubled (0.3u and 0.6u) with 100 fF MIM per output | ss, 1.08 V, -20 C and 85 C, ff, 1.32 V, 85 C, code 13 | 22.9, 3.6 and 1.0 | 5 misses at -20 C, none at 85 C | the slow, cold corner loses what the others gain |
 | 6 | the final amplifier with 150 fF MIM on each int2 output | ss, 1.08 V, -20 C and 85 C, code 14 | 7.4 and 6.1 | as without | the hold limit cycle stops, but the comparator's kick (about 20 mV) is not recovered by 55 ns, and int2's first step at 85 C slows to 38.8 ns |
+| 7 | as 6 with 100 fF, and int2's ports parted from the amplifier outputs by 0.5u NMOS switches that open while samp_top is high (45 to 55 ns), with 50 fF on each port | ss, 1.08 V, -20 C and 85 C, ff, 1.32 V, 85 C, code 14 | 8.0, 5.8 and 1.6 | as without | the strobe no longer reaches the amplifier, yet int2 still misses, and its first step at 85 C slows to 39.7 ns and its reset moves by up to 0.8 mV |
 
 Attempt 5 is the only one that settles every int2 step by 35 ns at ff, 1.32 V, 85 C. In
 attempt 6 int2's hold no longer cycles in the run with the controller's phases, and what is
-left is the comparator's kick. Together with attempt 4 they point at what is needed: a quiet hold (more load on int2, or a weaker dead zone in hold) and no
-comparator kick on the state that int2's pair stores.
+left is the comparator's kick. Attempt 7 removed that kick as well and int2 still missed, so
+the kick is not what limits int2 once its hold is loaded. What is left is the hold loop's own
+settling, which the load slows down: at ss, 1.08 V the loop has too little bandwidth to settle
+the disturbances of hold in 15 ns, and more load or a weaker dead zone make that worse.
 
 ## 3 What would fix it
 
 The hold and integration loops need different dead zones, or the inner stages must be fast
 enough at ss, 1.08 V, -20 C for the hold loop. The first needs a control input that the
 amplifier does not have (its ports are fixed, and rst alone cannot tell integration from
-hold); deriving phi_int into the ring amplifier would let the dead-zone gate be weakened in
-hold. A track-and-hold ahead of the comparators (attempt 4) belongs in the top level, and with
-the load of attempt 6 it is the next run to make. The second way costs current: stage 1 and stage 2 draw about 3 uA and 4 uA per half at
+hold); bringing phi_int into the ring amplifier would let the dead-zone gate be weakened in
+hold only. The second costs current: stage 1 and stage 2 draw about 3 uA and 4 uA per half at
 ss, 1.08 V, -20 C and five times that at tt, and the power budget is spent at tt.

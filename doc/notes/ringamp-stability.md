@@ -21,8 +21,7 @@ amplifier, with no parameter.
 
 The dead zone follows the current of stage 2 times the resistance of the gate, so at one
 code it moves with corner. A DC and AC analysis of one half at its balance point (the loop
-broken at the output, beta 0.44, 0.4 pF) was used to choose the gate's length and the code,
-before any transient. The table below gives the unity-gain frequency and phase margin at
+broken at the output, beta 0.44, 0.4 pF) was used to choose the gate's length and the code. The table below gives the unity-gain frequency and phase margin at
 code 14 for the final sizes.
 
 | Corner | Unity gain (MHz) | Phase margin (deg) | Loop gain at 100 kHz |
@@ -32,11 +31,20 @@ code 14 for the final sizes.
 | ss, 1.08 V, 85 C | 30 | 69 | 59 |
 | ff, 1.32 V, 85 C | 30 | 86 | 55 |
 
-With the gate at L = 0.13 um the spread over the four corners was 70 to 1 at code 8; with
-L = 0.33 um and the stages at 0.18 um it is 3 to 1 from code 12 up, because near the top of
-the ladder the gate's drive, like the output stage's, follows vdd less two thresholds. Code
-14 is the lowest code at which ss, 1.08 V, -20 C reaches 25 MHz, and it leaves one code
-above it and six below it for the trim at 27 C.
+With the first sizes (gate at L = 0.13 um, stages at 0.5 um) the transconductance at balance
+spread 70 to 1 over the four corners at code 8. With the gate at L = 0.33 um and the stages at
+0.18 um the unity-gain frequency spreads about 3 to 1 from code 13 up, because near the top of
+the ladder the gate's drive, like the output stage's, follows vdd less two thresholds. Code 14
+is the lowest code at which ss, 1.08 V, -20 C reaches 25 MHz. It leaves code 15 for dies that
+come out slow and the codes below it for dies that ring.
+
+### 2.1 What failed on the way
+
+| Design | Corner, code | What the step deck showed | Cause | Change |
+|---|---|---|---|---|
+| stages at L = 0.5 um, diode loads at 1 um, gate 0.3u/0.13u | ss, 1.08 V, 85 C, code 8 | limit cycle of about 20 mV, period near 4 ns, through integration and hold | too much loop gain for the slow inner stages at 85 C | shorter stages, weaker gate |
+| stages at L = 0.13 um, gate 0.15u/0.5u | ff, 1.32 V, 85 C, code 13 | slow tail, 2 to 4 mV left at 35 ns, finals 3% short | stage 2 gain near 3 at ff, 85 C | stages at 0.18 um |
+| stage 1 at 0.75u/1.5u | tt, code 14 | 0.79 mW for eight amplifiers | stage 1's current at its trip point | stage 1 at 0.5u/1u |
 
 ## 3 Results at code 14
 
@@ -66,7 +74,32 @@ movement is below 0.35 mV everywhere and no limit cycle appears in reset at any 
 output common mode stays within 18 mV of vocm, and both outputs stay between 50 mV and
 0.47 V.
 
-## 4 Power
+## 4 Crossed corners
+
+The same deck was run once at crossings of the ranges that the four locked corners leave out,
+all at code 14. The table below gives the worst figures of int1 and int2 (settling in ns,
+ringing in mV), the largest reset movement and common mode of either, and the steps missed out
+of eight per integrator.
+
+| Case | int1 settling, ringing | int2 settling, ringing | Reset (mV) | Common mode (mV) | Missed int1, int2 | Verdict |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C, bcs passives | 40, 1.16 | 40, 15.2 | 0.20 | 21.3 | 2, 6 | miss |
+| ff, 1.08 V, 85 C, typical passives | 24.7, 0.23 | 40, 5.5 | 0.17 | 13.3 | 0, 6 | miss (int2) |
+| ss, 1.32 V, 27 C | 27.1, 0.26 | 19.6, 0.66 | 0.36 | 11.4 | 0, 3 | miss (int2 ringing) |
+| ff, 1.08 V, -20 C, bcs passives | 13.8, 0.17 | 12.4, 0.86 | 0.34 | 18.7 | 0, 2 | miss (int2 ringing) |
+| sf, 1.08 V, 27 C | 25.1, 0.04 | 40, 2.7 | 0.25 | 9.6 | 0, 4 | miss (int2) |
+| sf, 1.32 V, 27 C | 34.0, 0.91 | 40, 2.3 | 0.28 | 9.1 | 5, 6 | miss |
+| fs, 1.08 V, 27 C | 19.5, 0.03 | 13.9, 0.80 | 0.34 | 16.7 | 0, 3 | miss (int2 ringing) |
+| fs, 1.32 V, 27 C | 13.4, 0.03 | 7.8, 0.14 | 0.36 | 16.2 | 0, 0 | pass |
+| tt, 1.08 V, 27 C | 19.3, 0.10 | 12.9, 0.47 | 0.29 | 13.3 | 0, 0 | pass |
+| tt, 1.32 V, 27 C | 18.9, 0.06 | 12.3, 0.15 | 0.33 | 13.2 | 0, 0 | pass |
+
+Reset moves less than 0.4 mV in every case and no limit cycle appears in reset. int1 settles
+everywhere except at ss, 1.08 V, -20 C with fast passives (like the locked ss, 1.08 V, -20 C)
+and at sf, 1.32 V, where its ringing reaches 0.9 mV. int2's misses are the hold problem of the
+locked corners. No case was mended separately, because every miss has the one cause.
+
+## 5 Power
 
 The step deck gives the integrators a supply of their own. Over two conversions at tt,
 1.2 V, 27 C the four ring amplifiers of int1 and int2, with their drivers and the DAC delay
@@ -74,9 +107,19 @@ gates, drew 338 uW, so the eight amplifiers take about 0.68 mW. A DC operating p
 half at its balance point gives 14 uA in stage 1, 20 uA in stage 2 and 0.2 uA in the output
 stage, 82 uW per amplifier. At ff, 1.32 V, 85 C the same four amplifiers drew 889 uW.
 
-## 5 Rows still open
+## 6 Rows still open
 
 The settling and ringing rows miss at the slow and fast corners in the conversions that
 start from a pair written in hold, int2 worst. The cause and the attempts are in the note on
 hold. int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in
 31.9 ns.
+
+## 7 Step deck
+
+benches/ringamp_step.sp holds int1 and int2 as cint1 and cint2, int2 on int1's outputs and the
+two comparators on int2, with the controller's phases from sources with 50 ps edges through
+the top level's kit buffers. It runs four conversions twice, once with the controller's
+timing and once with every phase four times longer, and prints one line per conversion and
+path. Its header comment says how to run it from a run folder. One corner takes 176 to 265 CPU
+seconds on one thread for both runs (ngspice 45, KLU off, reltol 1e-4).
+
