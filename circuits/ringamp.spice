@@ -66,8 +66,8 @@ xsvc      cmx   rst   vcm   vss  sg13_lv_nmos  w=1u    l=0.13u
 
 * vocm decoupling
 * vocm is a ladder tap of about 10 kohm, and every reset lands the outputs'
-* common-mode charge on it. 400 fF per amplifier keeps the line within a
+* common-mode charge on it. 600 fF per amplifier keeps the line within a
 * millivolt by the last 5 ns of reset.
-xdvocm    vcm   vss   cap_cmim      w=16.3u l=16.3u
+xdvocm    vcm   vss   cap_cmim      w=20u   l=20u
 xwcmx     cmx   vss   cparasitic  c=2f
 .ends ringamp
