@@ -45,10 +45,17 @@ the first version of the split reset (200 fF MIM on each output, code 8, tt) voc
 to 2.4 mV in the last 5 ns of reset and the next integration started from a vocm 10 mV low.
 
 The 200 fF output capacitor was removed (it only served the old reset loop), each ring
-amplifier carries 400 fF of MIM from vocm to vss (3.2 pF on the line in all), and the
-output common mode was brought close to vocm (see the note on the common mode). The reset
-movement at tt then fell to 0.15 to 0.21 mV, and in the final design it is 0.11 to 0.35 mV
-at the four corners and at the eight crossings that were run (note on the amplifier, section 3).
+amplifier carries MIM from vocm to vss, and the output common mode was brought close to vocm
+(see the note on the common mode). With 400 fF per amplifier (3.2 pF on the line) the reset
+movement of the step deck at tt fell to 0.15 to 0.21 mV.
+
+That was not enough in steady operation. A start-up run at tt (supply ramped in 0.2 us, 22
+conversions with the bits held and int1's input cancelling its DAC, so that int2's state
+cycles up to 0.28 V) still moved the outputs by 0.53 to 0.56 mV in the last 5 ns of reset
+after 1.8 us, because the common mode settles over many conversions and every reset kicks
+vocm by a few millivolts. The movement left in the window falls with the decoupling C as
+about (1/C) (5 ns/RC) exp(-30 ns/RC), so 600 fF per amplifier (4.8 pF) was chosen. The same
+run then settled in 1.42 us with at most 0.45 mV of reset movement.
 
 ## 3 Hazards
 

@@ -11,7 +11,9 @@ inverter. Stages 1 and 2 use the same length (0.18 um), so the level at which re
 auto-zeroes stage 1 is also the level at which stage 2 and the output stage balance. In a DC
 sweep of one half at code 14 the two differ by 2.8 to 4.5 mV over the four corners. Reset never closes the
 three inverters into a loop (see the note on the reset). The CMFB senses the outputs through
-50 fF and feeds both first gates through 20 fF. Each amplifier decouples vocm with 400 fF.
+50 fF and feeds both first gates through 20 fF. Each amplifier decouples vocm with 600 fF. That is 400 um2 of MIM per amplifier, 3,200 um2
+for the eight, nearly as much as the integrating array. A vocm tap with a lower source
+resistance than the ladder's 10 kohm would save most of it.
 
 The amplifier has 31 MOS devices (14 per half, a shared output-stage header and footer, and
 the cmx reset switch), 7 MIM capacitors and 5 wire loads. int1 and int2 use the same
@@ -48,7 +50,7 @@ come out slow and the codes below it for dies that ring.
 
 ## 3 Results at code 14
 
-The table below gives the worst figures of benches/ringamp_step.sp over four conversions
+The table below gives the worst figures of benches/ringamp_step.sp (circuits of commit 18176a0) over four conversions
 (steps of 100 to 360 mV in both directions), against a companion run with every phase four
 times longer. Settling is the time after which the output stays within 1 mV of the
 companion's final value, ringing the largest deviation from it in 35 to 40 ns, reset the
@@ -57,44 +59,48 @@ at 35 ns against vocm.
 
 | Corner | Block | Settling (ns) | First step (ns) | Ringing (mV) | Reset (mV) | Common mode (mV) | Outputs at 35 ns (V) | Steps missed |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | int1 | 17.3 | 17.3 | 0.06 | 0.32 | 4.8 | 0.086 to 0.451 | 0 of 8 |
-| | int2 | 10.2 | 9.9 | 0.38 | 0.32 | 13.3 | 0.080 to 0.431 | 0 of 8 |
-| ss, 1.08 V, -20 C | int1 | 40 | 20.9 | 1.13 | 0.11 | 5.1 | 0.060 to 0.424 | 4 of 8 |
-| | int2 | 40 | 21.3 | 11.0 | 0.11 | 15.2 | 0.053 to 0.395 | 6 of 8 |
-| ss, 1.08 V, 85 C | int1 | 38.5 | 38.5 | 1.90 | 0.25 | 8.0 | 0.063 to 0.428 | 1 of 8 |
-| | int2 | 40 | 21.1 | 6.9 | 0.25 | 7.9 | 0.061 to 0.410 | 6 of 8 |
-| ff, 1.32 V, 85 C | int1 | 28.3 | 28.3 | 0.38 | 0.17 | 4.1 | 0.110 to 0.469 | 0 of 8 |
-| | int2 | 40 | 21.1 | 6.5 | 0.17 | 17.3 | 0.105 to 0.447 | 6 of 8 |
+| tt, 1.2 V, 27 C | int1 | 17.3 | 17.3 | 0.05 | 0.23 | 4.4 | 0.086 to 0.451 | 0 of 8 |
+| | int2 | 10.4 | 9.9 | 0.38 | 0.23 | 13.2 | 0.079 to 0.430 | 0 of 8 |
+| ss, 1.08 V, -20 C | int1 | 40 | 20.9 | 1.13 | 0.06 | 4.6 | 0.060 to 0.423 | 4 of 8 |
+| | int2 | 40 | 21.3 | 11.1 | 0.06 | 15.9 | 0.053 to 0.394 | 6 of 8 |
+| ss, 1.08 V, 85 C | int1 | 38.5 | 38.5 | 1.90 | 0.17 | 7.4 | 0.063 to 0.427 | 1 of 8 |
+| | int2 | 40 | 21.1 | 6.9 | 0.17 | 8.0 | 0.061 to 0.410 | 6 of 8 |
+| ff, 1.32 V, 85 C | int1 | 28.5 | 28.3 | 0.44 | 0.11 | 3.9 | 0.110 to 0.468 | 0 of 8 |
+| | int2 | 40 | 21.1 | 6.5 | 0.11 | 17.9 | 0.104 to 0.446 | 6 of 8 |
 
 The first conversion starts from empty pairs, so its steps (int1 300 and 360 mV, int2 300
 and 150 mV) are the clean reference steps: every one settles within 35 ns except int1's
-360 mV step at ss, 1.08 V, 85 C (38.5 ns). The later conversions start from pairs written in
-hold, and the misses there come from the hold phase (see the note on hold). The reset
-movement is below 0.35 mV everywhere and no limit cycle appears in reset at any corner. The
-output common mode stays within 18 mV of vocm, and both outputs stay between 50 mV and
-0.47 V.
+360 mV step at ss, 1.08 V, 85 C (38.5 ns); the same step in the other direction in the fourth
+conversion settles there in 32.7 ns. At ss, 1.08 V, -20 C int1's 360 mV steps settle in 14.7
+and 12.5 ns. The later conversions start from pairs written in hold, and the misses there
+come from the hold phase (see the note on hold); at ss, 1.08 V, -20 C three of int1's four
+misses are ringing of 0.67 to 0.73 mV, which settles within 1 mV. Every integration starts
+with both outputs within 0.01 mV of vocm. The reset movement is below 0.25 mV everywhere and no
+limit cycle appears in reset at any corner. The output common mode stays within 18 mV of vocm,
+and both outputs stay between 53 mV and 0.47 V.
 
 ## 4 Crossed corners
 
 The same deck was run once at crossings of the ranges that the four locked corners leave out,
-all at code 14. The table below gives the worst figures of int1 and int2 (settling in ns,
+all at code 14 with the circuits of commit 18176a0. The table below gives the worst figures of int1 and int2 (settling in ns,
 ringing in mV), the largest reset movement and common mode of either, and the steps missed out
 of eight per integrator.
 
 | Case | int1 settling, ringing | int2 settling, ringing | Reset (mV) | Common mode (mV) | Missed int1, int2 | Verdict |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, -20 C, bcs passives | 40, 1.16 | 40, 15.2 | 0.20 | 21.3 | 2, 6 | miss |
-| ff, 1.08 V, 85 C, typical passives | 24.7, 0.23 | 40, 5.5 | 0.17 | 13.3 | 0, 6 | miss (int2) |
-| ss, 1.32 V, 27 C | 27.1, 0.26 | 19.6, 0.66 | 0.36 | 11.4 | 0, 3 | miss (int2 ringing) |
-| ff, 1.08 V, -20 C, bcs passives | 13.8, 0.17 | 12.4, 0.86 | 0.34 | 18.7 | 0, 2 | miss (int2 ringing) |
-| sf, 1.08 V, 27 C | 25.1, 0.04 | 40, 2.7 | 0.25 | 9.6 | 0, 4 | miss (int2) |
-| sf, 1.32 V, 27 C | 34.0, 0.91 | 40, 2.3 | 0.28 | 9.1 | 5, 6 | miss |
-| fs, 1.08 V, 27 C | 19.5, 0.03 | 13.9, 0.80 | 0.34 | 16.7 | 0, 3 | miss (int2 ringing) |
-| fs, 1.32 V, 27 C | 13.4, 0.03 | 7.8, 0.14 | 0.36 | 16.2 | 0, 0 | pass |
-| tt, 1.08 V, 27 C | 19.3, 0.10 | 12.9, 0.47 | 0.29 | 13.3 | 0, 0 | pass |
-| tt, 1.32 V, 27 C | 18.9, 0.06 | 12.3, 0.15 | 0.33 | 13.2 | 0, 0 | pass |
+| ss, 1.08 V, -20 C, bcs passives | 40, 1.15 | 40, 16.6 | 0.14 | 21.4 | 2, 6 | miss |
+| ff, 1.08 V, 85 C, typical passives | 24.7, 0.24 | 40, 5.5 | 0.11 | 13.7 | 0, 6 | miss (int2) |
+| ss, 1.32 V, 27 C | 27.1, 0.26 | 19.6, 0.67 | 0.26 | 11.2 | 0, 3 | miss (int2 ringing) |
+| ff, 1.08 V, -20 C, bcs passives | 13.8, 0.16 | 12.4, 0.85 | 0.26 | 18.3 | 0, 2 | miss (int2 ringing) |
+| sf, 1.08 V, 27 C | 25.0, 0.03 | 40, 2.7 | 0.18 | 9.5 | 0, 4 | miss (int2) |
+| sf, 1.32 V, 27 C | 34.2, 0.91 | 40, 2.3 | 0.19 | 8.9 | 5, 6 | miss |
+| fs, 1.08 V, 27 C | 19.5, 0.03 | 13.9, 0.83 | 0.25 | 16.6 | 0, 3 | miss (int2 ringing) |
+| fs, 1.32 V, 27 C | 13.4, 0.02 | 8.0, 0.13 | 0.26 | 16.2 | 0, 0 | pass |
+| tt, 1.08 V, 27 C | 19.3, 0.10 | 12.9, 0.48 | 0.21 | 13.1 | 0, 0 | pass |
+| tt, 1.32 V, 27 C | 18.9, 0.04 | 12.3, 0.14 | 0.23 | 13.1 | 0, 0 | pass |
 
-Reset moves less than 0.4 mV in every case and no limit cycle appears in reset. int1 settles
+Reset moves less than 0.3 mV in every case and no limit cycle appears in reset. The common mode
+stays within 20 mV of vocm except in int2 at ss, 1.08 V, -20 C with fast passives (21.4 mV). int1 settles
 everywhere except at ss, 1.08 V, -20 C with fast passives (like the locked ss, 1.08 V, -20 C)
 and at sf, 1.32 V, where its ringing reaches 0.9 mV. int2's misses are the hold problem of the
 locked corners. No case was mended separately, because every miss has the one cause.
@@ -107,19 +113,43 @@ gates, drew 338 uW, so the eight amplifiers take about 0.68 mW. A DC operating p
 half at its balance point gives 14 uA in stage 1, 20 uA in stage 2 and 0.2 uA in the output
 stage, 82 uW per amplifier. At ff, 1.32 V, 85 C the same four amplifiers drew 889 uW.
 
-## 6 Rows still open
+## 6 Start-up
+
+A start-up variant of the step deck ramps both supplies from 0 to vdd in 0.2 us with the
+phases running, holds the bits at dI = dQ = 0 and gives int1 the input that cancels its DAC
+charge, so int1 stays near zero and int2's state cycles up to 0.28 V. It runs 22 conversions.
+A conversion counts as settled when no output moves by more than 0.5 mV in its last 5 ns of
+reset and vtgn, vtgp and vocm at 95 ns lie within 1 mV of their values in the last conversion.
+The table below gives the time from the end of the ramp after which every conversion is
+settled.
+
+| Corner | Code | Settled after (us) | CPU (s) |
+|---|---|---|---|
+| ss, 1.08 V, -20 C | 0 | 1.32 | 470 |
+| ss, 1.08 V, -20 C | 14 | 1.12 | 526 |
+| tt, 1.2 V, 27 C | 14 | 1.42 | 424 |
+| ff, 1.32 V, 85 C | 14 | 1.62 | 462 |
+| ff, 1.32 V, 85 C | 0 | 0.82 | 434 |
+
+Every case is settled within 2 us. What sets the time is the output common mode, which
+settles over many conversions, and with it the charge that each reset puts on vocm. With
+400 fF of decoupling per amplifier the tt case had not settled at 2 us (see the note on the
+reset).
+
+## 7 Rows still open
 
 The settling and ringing rows miss at the slow and fast corners in the conversions that
 start from a pair written in hold, int2 worst. The cause and the attempts are in the note on
 hold. int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in
-31.9 ns.
+31.9 ns. The low-voltage yield row was not run: the nominal ss, 1.08 V die already misses, so
+no mismatch sample can be expected to pass, and there is no margin left for it.
 
-## 7 Step deck
+## 8 Step deck
 
 benches/ringamp_step.sp holds int1 and int2 as cint1 and cint2, int2 on int1's outputs and the
 two comparators on int2, with the controller's phases from sources with 50 ps edges through
 the top level's kit buffers. It runs four conversions twice, once with the controller's
 timing and once with every phase four times longer, and prints one line per conversion and
-path. Its header comment says how to run it from a run folder. One corner takes 176 to 265 CPU
-seconds on one thread for both runs (ngspice 45, KLU off, reltol 1e-4).
+path. Its header comment says how to run it from a run folder. One corner takes 211 to 303 CPU
+seconds on one thread for both runs (ngspice 45, reltol 1e-4).
 
