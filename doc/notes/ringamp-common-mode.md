@@ -6,27 +6,27 @@
 ## 1 Why the common mode has memory
 
 Each integrating capacitor floats while its pair is open, so a pair carries its common-mode
-voltage (the mean of its two plate voltages across the capacitor) from one conversion to the
-next, and hands it to whichever amplifier it meets. Within a conversion the output common
-mode is fixed by charge on the virtual-ground island (pair plate, sampling and DAC top
-plates, input capacitor cc) and on the gate island (g, cc, cf). The switched-capacitor CMFB
-acts only through cf into g, so it cannot force the common mode, it can only leak it away.
-For the steady state the island charges give
+voltage (the mean of the voltages across its two capacitors) from one conversion to the
+next, and hands it to whichever amplifier it meets. Within a conversion the output common mode
+is fixed by charge on the virtual-ground island (pair plate, sampling and DAC top plates, input
+capacitor cc) and on the gate island (g, cc, cf). The switched-capacitor CMFB acts only through
+cf into g, so it cannot force the common mode, it can only leak it away. For the steady state
+the island charges give
 
     e = [d (1 + cf/cc) - (cc d + q) / C'] / a,     a = (cf/cc) k
 
 with e the output common mode against vocm, d the difference between the gate voltage at
 balance and the auto-zero level, q the net charge that switches leave on the virtual-ground
-island per conversion, C' the sum of the sampling, DAC and input capacitors, and k the
-fraction of the output common mode that reaches cmx. With cf/cc = 0.2 and k = 0.7, 1 fC per
-conversion moves int2's common mode by about 24 mV and int1's by about 14 mV, and d is
-multiplied by about 7. A stronger CMFB (larger cf) lowers both, but cf also loads g and
-adds to the common-mode loop gain (section 3).
+island per conversion, C' the sum of the sampling, DAC and input capacitors, and k the fraction
+of the output common mode that reaches cmx. With cf/cc = 0.2 and k = 0.7, 1 fC per conversion
+moves int2's common mode by about 24 mV and int1's by about 14 mV, and d is multiplied by about
+7. A stronger CMFB (larger cf) lowers both, but cf also loads g and adds to the common-mode
+loop gain (section 3).
 
 ## 2 What failed and what fixed it
 
-The figures below are the output common mode at 35 ns in the step deck at tt, first and
-fourth conversion.
+The figures below are the output common mode at 35 ns in the step deck at tt, first and fourth
+conversion.
 
 | Design state | int1 (mV) | int2 (mV) |
 |---|---|---|

@@ -5,13 +5,13 @@
 
 ## 1 Why hold is the hardest phase
 
-After integration each amplifier keeps its pair connected until its reset (int1 from 40 to
-65 ns, int2 from 40 to 55 ns), because int2 samples int1's outputs from 45 to 60 ns and the
-comparators strobe int2 at 45 ns. The value an amplifier holds when its pair opens is what
-the pair carries into the next conversion.
+After integration each amplifier keeps its pair connected until its reset (int1 from 40 to 65
+ns, int2 from 40 to 55 ns), because int2 samples int1's outputs from 45 to 60 ns and the
+comparators strobe int2 at 45 ns. The value an amplifier holds when its pair opens is what the
+pair carries into the next conversion.
 
-In hold the sampling and DAC capacitors are off the virtual ground, so the loop is much
-faster than in integration. The table below gives int1's estimates (beta includes the input
+In hold the sampling and DAC capacitors are off the virtual ground, so the loop is much faster
+than in integration. The table below gives int1's estimates (beta includes the input
 capacitor's divider, the load is the effective capacitance on the output).
 
 | Phase | Feedback factor | Effective load (fF) | Ratio to integration |
@@ -19,10 +19,10 @@ capacitor's divider, the load is the effective capacitance on the output).
 | Integration | about 0.44 | about 350 (pair 600 fF times 1 - beta, plus sense and wiring) | 1 |
 | Hold | about 0.72 | about 140 | about 4 |
 
-With one dead zone for both phases, a loop that settles fast enough in integration runs
-about four times faster in hold. An AC analysis of one half at its balance point (stage-2
-and output-stage bias from a DC sweep, the loop broken at the output) shows it at code 14.
-The table below gives unity-gain frequency and phase margin.
+With one dead zone for both phases, a loop that settles fast enough in integration runs about
+four times faster in hold. An AC analysis of one half at its balance point (stage-2 and
+output-stage bias from a DC sweep, the loop broken at the output) shows it at code 14. The
+table below gives unity-gain frequency and phase margin.
 
 | Corner | Integration (beta 0.44, 0.4 pF) | Hold (beta 0.72, 0.14 pF) |
 |---|---|---|
@@ -32,12 +32,12 @@ The table below gives unity-gain frequency and phase margin.
 | ff, 1.32 V, 85 C | 30 MHz, 86 deg | 135 MHz, 72 deg |
 
 The transient agrees. In a companion run with every phase four times longer, int2 limit-cycles
-through the whole of hold at ss, 1.08 V, -20 C (about 30 mV peak, period 3.3 ns), and int1
-does the same until int2's sampling capacitors land on its outputs at 45 ns and load it. In the
-run with the controller's phases the disturbances of hold (top plates leaving the virtual
-ground at 40 ns, int2's sampling capacitors on int1's outputs at 45 ns, the comparator strobe
-on int2 at 45 ns) add to this, and the value held when the pair opens differs from the
-companion's by 2 to 13 mV in int2.
+through the whole of hold at ss, 1.08 V, -20 C (about 30 mV peak, period 3.3 ns), and int1 does
+the same until int2's sampling capacitors land on its outputs at 45 ns and load it. In the run
+with the controller's phases the disturbances of hold (top plates leaving the virtual ground at
+40 ns, int2's sampling capacitors on int1's outputs at 45 ns, the comparator strobe on int2 at
+45 ns) add to this, and the value held when the pair opens differs from the companion's by 2 to
+13 mV in int2.
 
 ![int1 and int2 in hold at ss, 1.08 V, -20 C, code 14](ringamp-hold-ss-cold.png)
 
@@ -58,12 +58,12 @@ more than 0.5 mV.
 | 6 | the final amplifier with 150 fF MIM on each int2 output | ss, 1.08 V, -20 C and 85 C, code 14 | 7.4 and 6.1 | as without | the hold limit cycle stops, but the comparator's kick (about 20 mV) is not recovered by 55 ns, and int2's first step at 85 C slows to 38.8 ns |
 | 7 | as 6 with 100 fF, and int2's ports parted from the amplifier outputs by 0.5u NMOS switches that open while samp_top is high (45 to 55 ns), with 50 fF on each port | ss, 1.08 V, -20 C and 85 C, ff, 1.32 V, 85 C, code 14 | 8.0, 5.8 and 1.6 | as without | the strobe no longer reaches the amplifier, yet int2 still misses, and its first step at 85 C slows to 39.7 ns and its reset moves by up to 0.8 mV |
 
-Attempt 5 is the only one that settles every int2 step by 35 ns at ff, 1.32 V, 85 C. In
-attempt 6 int2's hold no longer cycles in the run with the controller's phases, and what is
-left is the comparator's kick. Attempt 7 removed that kick as well and int2 still missed, so
-the kick is not what limits int2 once its hold is loaded. What is left is the hold loop's own
-settling, which the load slows down: at ss, 1.08 V the loop has too little bandwidth to settle
-the disturbances of hold in 15 ns, and more load or a weaker dead zone make that worse.
+Attempt 5 is the only one that settles every int2 step by 35 ns at ff, 1.32 V, 85 C. In attempt
+6 int2's hold no longer cycles in the run with the controller's phases, and what is left is the
+comparator's kick. Attempt 7 removed that kick as well and int2 still missed, so the kick is
+not what limits int2 once its hold is loaded. What is left is the hold loop's own settling,
+which the load slows down: at ss, 1.08 V the loop has too little bandwidth to settle the
+disturbances of hold in 15 ns, and more load or a weaker dead zone make that worse.
 
 ## 3 What would fix it
 

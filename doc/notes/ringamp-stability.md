@@ -5,26 +5,26 @@
 
 ## 1 Design
 
-Each half of the amplifier is a diode-loaded first inverter (gain near 3), a second
-inverter whose drains are split by the dead-zone transmission gate, and a small output
-inverter. Stages 1 and 2 use the same length (0.18 um), so the level at which reset
-auto-zeroes stage 1 is also the level at which stage 2 and the output stage balance. In a DC
-sweep of one half at code 14 the two differ by 2.8 to 4.5 mV over the four corners. Reset never closes the
-three inverters into a loop (see the note on the reset). The CMFB senses the outputs through
-50 fF and feeds both first gates through 20 fF. Each amplifier decouples vocm with 600 fF. That is 400 um2 of MIM per amplifier, 3,200 um2
-for the eight, nearly as much as the integrating array. A vocm tap with a lower source
-resistance than the ladder's 10 kohm would save most of it.
+Each half of the amplifier is a diode-loaded first inverter (gain near 3), a second inverter
+whose drains are split by the dead-zone transmission gate, and a small output inverter. Stages
+1 and 2 use the same length (0.18 um), so the level at which reset auto-zeroes stage 1 is also
+the level at which stage 2 and the output stage balance. In a DC sweep of one half at code 14
+the two differ by 2.8 to 4.5 mV over the four corners. Reset never closes the three inverters
+into a loop (see the note on the reset). The CMFB senses the outputs through 50 fF and feeds
+both first gates through 20 fF. Each amplifier decouples vocm with 600 fF. That is 400 um2 of
+MIM per amplifier, 3,200 um2 for the eight, nearly as much as the integrating array. A vocm tap
+with a lower source resistance than the ladder's 10 kohm would save most of it.
 
-The amplifier has 31 MOS devices (14 per half, a shared output-stage header and footer, and
-the cmx reset switch), 7 MIM capacitors and 5 wire loads. int1 and int2 use the same
-amplifier, with no parameter.
+The amplifier has 31 MOS devices (14 per half, a shared output-stage header and footer, and the
+cmx reset switch), 7 MIM capacitors and 5 wire loads. int1 and int2 use the same amplifier,
+with no parameter.
 
 ## 2 Trim code
 
-The dead zone follows the current of stage 2 times the resistance of the gate, so at one
-code it moves with corner. A DC and AC analysis of one half at its balance point (the loop
-broken at the output, beta 0.44, 0.4 pF) was used to choose the gate's length and the code. The table below gives the unity-gain frequency and phase margin at
-code 14 for the final sizes.
+The dead zone follows the current of stage 2 times the resistance of the gate, so at one code
+it moves with corner. A DC and AC analysis of one half at its balance point (the loop broken at
+the output, beta 0.44, 0.4 pF) was used to choose the gate's length and the code. The table
+below gives the unity-gain frequency and phase margin at code 14 for the final sizes.
 
 | Corner | Unity gain (MHz) | Phase margin (deg) | Loop gain at 100 kHz |
 |---|---|---|---|
@@ -44,18 +44,18 @@ come out slow and the codes below it for dies that ring.
 
 | Design | Corner, code | What the step deck showed | Cause | Change |
 |---|---|---|---|---|
-| stages at L = 0.5 um, diode loads at 1 um, gate 0.3u/0.13u | ss, 1.08 V, 85 C, code 8 | limit cycle of about 20 mV, period near 4 ns, through integration and hold | too much loop gain for the slow inner stages at 85 C | shorter stages, weaker gate |
+| stages at L = 0.5 um, diode loads at 1 um, gate 0.3u/0.13u | ss, 1.08 V, 85 C, code 8 | limit cycle of 20 to 40 mV, period near 4 ns, through integration and hold | too much loop gain for the slow inner stages at 85 C | shorter stages, weaker gate |
 | stages at L = 0.13 um, gate 0.15u/0.5u | ff, 1.32 V, 85 C, code 13 | slow tail, 2 to 4 mV left at 35 ns, finals 3% short | stage 2 gain near 3 at ff, 85 C | stages at 0.18 um |
 | stage 1 at 0.75u/1.5u | tt, code 14 | 0.79 mW for eight amplifiers | stage 1's current at its trip point | stage 1 at 0.5u/1u |
 
 ## 3 Results at code 14
 
-The table below gives the worst figures of benches/ringamp_step.sp (circuits of commit 18176a0) over four conversions
-(steps of 100 to 360 mV in both directions), against a companion run with every phase four
-times longer. Settling is the time after which the output stays within 1 mV of the
-companion's final value, ringing the largest deviation from it in 35 to 40 ns, reset the
-largest movement of a single output in the last 5 ns of reset, and the common mode is taken
-at 35 ns against vocm.
+The table below gives the worst figures of benches/ringamp_step.sp (circuits of commit 18176a0)
+over four conversions (steps of 100 to 360 mV in both directions), against a companion run with
+every phase four times longer. Settling is the time after which the output stays within 1 mV of
+the companion's final value, ringing the largest deviation from it in 35 to 40 ns, reset the
+largest movement of a single output in the last 5 ns of reset, and the common mode is taken at
+35 ns against vocm.
 
 | Corner | Block | Settling (ns) | First step (ns) | Ringing (mV) | Reset (mV) | Common mode (mV) | Outputs at 35 ns (V) | Steps missed |
 |---|---|---|---|---|---|---|---|---|
@@ -68,23 +68,23 @@ at 35 ns against vocm.
 | ff, 1.32 V, 85 C | int1 | 28.5 | 28.3 | 0.44 | 0.11 | 3.9 | 0.110 to 0.468 | 0 of 8 |
 | | int2 | 40 | 21.1 | 6.5 | 0.11 | 17.9 | 0.104 to 0.446 | 6 of 8 |
 
-The first conversion starts from empty pairs, so its steps (int1 300 and 360 mV, int2 300
-and 150 mV) are the clean reference steps: every one settles within 35 ns except int1's
-360 mV step at ss, 1.08 V, 85 C (38.5 ns); the same step in the other direction in the fourth
-conversion settles there in 32.7 ns. At ss, 1.08 V, -20 C int1's 360 mV steps settle in 14.7
-and 12.5 ns. The later conversions start from pairs written in hold, and the misses there
-come from the hold phase (see the note on hold); at ss, 1.08 V, -20 C three of int1's four
-misses are ringing of 0.67 to 0.73 mV, which settles within 1 mV. Every integration starts
-with both outputs within 0.01 mV of vocm. The reset movement is below 0.25 mV everywhere and no
-limit cycle appears in reset at any corner. The output common mode stays within 18 mV of vocm,
-and both outputs stay between 53 mV and 0.47 V.
+The first conversion starts from empty pairs, so its steps (int1 300 and 360 mV, int2 300 and
+150 mV) are the clean reference steps: every one settles within 35 ns except int1's 360 mV step
+at ss, 1.08 V, 85 C (38.5 ns); the same step in the other direction in the fourth conversion
+settles there in 32.7 ns. At ss, 1.08 V, -20 C int1's 360 mV steps settle in 14.7 and 12.5 ns.
+The later conversions start from pairs written in hold, and the misses there come from the hold
+phase (see the note on hold); at ss, 1.08 V, -20 C three of int1's four misses are ringing of
+0.67 to 0.73 mV, which settles within 1 mV. Every integration starts with both outputs within
+0.01 mV of vocm. The reset movement is below 0.25 mV everywhere and no limit cycle appears in
+reset at any corner. The output common mode stays within 18 mV of vocm, and both outputs stay
+between 53 mV and 0.47 V.
 
 ## 4 Crossed corners
 
 The same deck was run once at crossings of the ranges that the four locked corners leave out,
-all at code 14 with the circuits of commit 18176a0. The table below gives the worst figures of int1 and int2 (settling in ns,
-ringing in mV), the largest reset movement and common mode of either, and the steps missed out
-of eight per integrator.
+all at code 14 with the circuits of commit 18176a0. The table below gives the worst figures of
+int1 and int2 (settling in ns, ringing in mV), the largest reset movement and common mode of
+either, and the steps missed out of eight per integrator.
 
 | Case | int1 settling, ringing | int2 settling, ringing | Reset (mV) | Common mode (mV) | Missed int1, int2 | Verdict |
 |---|---|---|---|---|---|---|
@@ -100,10 +100,11 @@ of eight per integrator.
 | tt, 1.32 V, 27 C | 18.9, 0.04 | 12.3, 0.14 | 0.23 | 13.1 | 0, 0 | pass |
 
 Reset moves less than 0.3 mV in every case and no limit cycle appears in reset. The common mode
-stays within 20 mV of vocm except in int2 at ss, 1.08 V, -20 C with fast passives (21.4 mV). int1 settles
-everywhere except at ss, 1.08 V, -20 C with fast passives (like the locked ss, 1.08 V, -20 C)
-and at sf, 1.32 V, where its ringing reaches 0.9 mV. int2's misses are the hold problem of the
-locked corners. No case was mended separately, because every miss has the one cause.
+stays within 20 mV of vocm except in int2 at ss, 1.08 V, -20 C with fast passives (21.4 mV).
+int1 settles everywhere except at ss, 1.08 V, -20 C with fast passives (like the locked ss,
+1.08 V, -20 C) and at sf, 1.32 V, where its ringing reaches 0.9 mV. int2's misses are the hold
+problem of the locked corners. No case was mended separately, because every miss has the one
+cause.
 
 ## 5 Power
 
@@ -115,13 +116,12 @@ stage, 82 uW per amplifier. At ff, 1.32 V, 85 C the same four amplifiers drew 88
 
 ## 6 Start-up
 
-A start-up variant of the step deck ramps both supplies from 0 to vdd in 0.2 us with the
-phases running, holds the bits at dI = dQ = 0 and gives int1 the input that cancels its DAC
-charge, so int1 stays near zero and int2's state cycles up to 0.28 V. It runs 22 conversions.
-A conversion counts as settled when no output moves by more than 0.5 mV in its last 5 ns of
-reset and vtgn, vtgp and vocm at 95 ns lie within 1 mV of their values in the last conversion.
-The table below gives the time from the end of the ramp after which every conversion is
-settled.
+A start-up variant of the step deck ramps both supplies from 0 to vdd in 0.2 us with the phases
+running, holds the bits at dI = dQ = 0 and gives int1 the input that cancels its DAC charge, so
+int1 stays near zero and int2's state cycles up to 0.28 V. It runs 22 conversions. A conversion
+counts as settled when no output moves by more than 0.5 mV in its last 5 ns of reset and vtgn,
+vtgp and vocm at 95 ns lie within 1 mV of their values in the last conversion. The table below
+gives the time from the end of the ramp after which every conversion is settled.
 
 | Corner | Code | Settled after (us) | CPU (s) |
 |---|---|---|---|
@@ -131,25 +131,24 @@ settled.
 | ff, 1.32 V, 85 C | 14 | 1.62 | 462 |
 | ff, 1.32 V, 85 C | 0 | 0.82 | 434 |
 
-Every case is settled within 2 us. What sets the time is the output common mode, which
-settles over many conversions, and with it the charge that each reset puts on vocm. With
-400 fF of decoupling per amplifier the tt case had not settled at 2 us (see the note on the
-reset).
+Every case is settled within 2 us. What sets the time is the output common mode, which settles
+over many conversions, and with it the charge that each reset puts on vocm. With 400 fF of
+decoupling per amplifier the tt case had not settled at 2 us (see the note on the reset).
 
 ## 7 Rows still open
 
-The settling and ringing rows miss at the slow and fast corners in the conversions that
-start from a pair written in hold, int2 worst. The cause and the attempts are in the note on
-hold. int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in
-31.9 ns. The low-voltage yield row was not run: the nominal ss, 1.08 V die already misses, so
-no mismatch sample can be expected to pass, and there is no margin left for it.
+The settling and ringing rows miss at the slow and fast corners in the conversions that start
+from a pair written in hold, int2 worst. The cause and the attempts are in the note on hold.
+int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in 31.9 ns.
+The low-voltage yield row was not run: the nominal ss, 1.08 V die already misses, so no
+mismatch sample can be expected to pass, and there is no margin left for it.
 
 ## 8 Step deck
 
 benches/ringamp_step.sp holds int1 and int2 as cint1 and cint2, int2 on int1's outputs and the
-two comparators on int2, with the controller's phases from sources with 50 ps edges through
-the top level's kit buffers. It runs four conversions twice, once with the controller's
-timing and once with every phase four times longer, and prints one line per conversion and
-path. Its header comment says how to run it from a run folder. One corner takes 211 to 303 CPU
-seconds on one thread for both runs (ngspice 45, reltol 1e-4).
+two comparators on int2, with the controller's phases from sources with 50 ps edges through the
+top level's kit buffers. It runs four conversions twice, once with the controller's timing and
+once with every phase four times longer, and prints one line per conversion and path. Its
+header comment says how to run it from a run folder. One corner takes 211 to 303 CPU seconds on
+one thread for both runs (ngspice 45, reltol 1e-4).
 

@@ -2,9 +2,9 @@
 
 The swap deck runs both integrators for four clocks with known charges and compares the outputs
 35 ns into each conversion with the ideal loop. Every sign and every rotation came out right at
-all four corners, so the pair modes and the DAC plates are wired as planned. The accuracy did not
-hold with the first-cut ring amplifier, as the run below shows (signoff sim of the swap bench at
-each corner, first-cut ring amplifier at code 8).
+all four corners, so the pair modes and the DAC plates are wired as planned. The accuracy did
+not hold with the first-cut ring amplifier, as the run below shows (signoff sim of the swap
+bench at each corner, first-cut ring amplifier at code 8).
 
 | Corner | Largest error (mV) | Where |
 |---|---|---|
