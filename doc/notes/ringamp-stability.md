@@ -40,6 +40,11 @@ the ladder the gate's drive, like the output stage's, follows vdd less two thres
 is the lowest code at which ss, 1.08 V, -20 C reaches 25 MHz. It leaves code 15 for dies that
 come out slow and the codes below it for dies that ring.
 
+The step deck agrees on the ends of that range. At code 15 int1 settles every step at ss,
+1.08 V, 85 C (31.9 ns at worst, ringing 0.28 mV) and misses two at -20 C (ringing 1.6 mV); at
+code 12 every step of int1 and int2 misses at ff, 1.32 V, 85 C (the loop is too slow, 3.4 mV
+left at 35 ns). int2's misses in the later conversions stay at both codes.
+
 ### 2.1 What failed on the way
 
 | Design | Corner, code | What the step deck showed | Cause | Change |

@@ -43,14 +43,15 @@ The swap bench was not rerun: its controller instance still lists fifteen output
 controller's co-simulation wrapper now has thirteen. The same comparison was made on the step
 deck (benches/ringamp_step.sp), which also runs both integrators for four clocks with known
 charges and rotating pairs, by taking each differential output at 35 ns against the ideal loop
-(X1 and X2 as listed in the deck). The table below gives the largest error at code 14.
+(X1 and X2 as listed in the deck). The table below gives the largest error at code 14 with the
+circuits of commit 18176a0.
 
 | Corner | Largest error (mV) | Where |
 |---|---|---|
 | tt, 1.2 V, 27 C | 3.7 | int2 I, fourth clock |
-| ss, 1.08 V, -20 C | 10.5 | int2 Q, fourth clock |
+| ss, 1.08 V, -20 C | 10.8 | int2 Q, fourth clock |
 | ss, 1.08 V, 85 C | 3.1 | int2 Q, fourth clock |
-| ff, 1.32 V, 85 C | 12.8 | int2 Q, fourth clock |
+| ff, 1.32 V, 85 C | 12.9 | int2 Q, fourth clock |
 
 Every corner is inside 20 mV. The largest errors are int2's, from the value its pair takes
 in hold (see the note on hold).
