@@ -11,7 +11,7 @@
 .subckt ringamp_half inp out cmx vtgn vtgp vocm vps vns rst rstb vdd vss
 
 * input and common-mode feedback capacitors
-xcc       inp   g     cap_cmim      w=8.2u  l=8.2u   $ 100 fF, 10x the gate load
+xcc       inp   g     cap_cmim      w=8.2u  l=8.2u   $ 100 fF, over 10x the gate load
 xcf       cmx   g     cap_cmim      w=3.65u l=3.65u  $ 20 fF, more makes the CM loop ring in hold
 
 * stage 1, diode-loaded
@@ -27,7 +27,7 @@ xtn       dp    vtgn  dn    vss  sg13_lv_nmos  w=0.15u l=0.33u  $ I*R sets the d
 xtp       dn    vtgp  dp    vdd  sg13_lv_pmos  w=0.15u l=0.33u  $ same size as xtn
 
 * stage 3, split gates
-xn3       out   dn    vns   vss  sg13_lv_nmos  w=0.15u l=0.5u   $ 10 to 40 uA when fully on
+xn3       out   dn    vns   vss  sg13_lv_nmos  w=0.15u l=0.5u   $ 12 to 22 uA fully on, output at vocm
 xp3       out   dp    vps   vdd  sg13_lv_pmos  w=0.3u  l=0.5u   $ matches xn3
 
 * reset
