@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 LEVELS = ["circuits/cint_drive.spice", "circuits/cint1.spice", "circuits/cint2.spice", "circuits/qbpdsm.spice"]
-FIXED_CODE = 8
+FIXED_CODE = 14
 # vocm is tap 9 of the 40-segment trim ladder
 VOCM = 0.225
 
