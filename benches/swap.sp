@@ -20,8 +20,8 @@ rrefp    refp_source vrefp 20
 vrefn    refn_source 0 {vdd/2-0.2}
 rrefn    refn_source vrefn 20
 vtrim3   trim3 0 {1*vdd}
-vtrim2   trim2 0 0
-vtrim1   trim1 0 0
+vtrim2   trim2 0 {1*vdd}
+vtrim1   trim1 0 {1*vdd}
 vtrim0   trim0 0 0
 xtrim    trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd 0 trimladder
 
