@@ -5,6 +5,7 @@ import dataclasses
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,9 @@ LEVELS = ["circuits/cint_drive.spice", "circuits/cint1.spice", "circuits/cint2.s
 FIXED_CODE = 8
 # vocm is tap 9 of the 40-segment trim ladder
 VOCM = 0.225
+
+# CPU seconds of every ngspice run of this process, by deck name
+CPU_SECONDS = {}
 
 # the lines of an ngspice log that make its results worthless
 # ('Warning: singular matrix' during gmin stepping is not among them)
@@ -77,12 +81,15 @@ CONTROLLER_OUTPUTS = ["dvalid", "dout_q", "dout_i", "st3", "st2", "st1", "st0", 
                       "phi_int", "hold2", "hold1"]
 
 
-def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1):
+def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1, active_ns=None, stop_ns=None):
     """The RTL controller behind bridges, with its clock and reset from sources with real edges.
 
     Every bridged output is named c_<signal> and must reach the circuit through
     a kit cell, never an analog node directly. stretch lengthens the clock
-    period, and so every phase, by that factor.
+    period, and so every phase, by that factor. With active_ns, the instants
+    of a conversion at which the controller's outputs move, only those clock
+    edges (and the ones before the first conversion) come from the analog
+    clock, and the rest from a digital source up to stop_ns.
     """
     built = ROOT / "build/ctrl/ctrl_cosim.vvp"
     if not built.is_file():
@@ -91,13 +98,19 @@ def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1):
     shutil.copy(built, corner.folder / "ctrl.vvp")
     digital = " ".join(f"d_{name}" for name in CONTROLLER_OUTPUTS)
     analog = " ".join(f"c_{name}" for name in CONTROLLER_OUTPUTS)
-    return [
-        "* controller clock 200 MHz, 50 ps edges, through 50 ohm",
-        f"vclk     clk_source 0 pulse(0 {{vdd}} {2.5 * stretch}n 50p 50p {5 * stretch / 2 - 0.05}n {5 * stretch}n)",
+    lines = ["* controller clock 200 MHz, 50 ps edges, through 50 ohm"]
+    if active_ns is None:
+        # The controller uses rising edges only, so each fall runs straight into
+        # the next rise. A period then holds one cluster of breakpoints, not two.
+        lines += [f"vclk     clk_source 0 pulse(0 {{vdd}} {2.5 * stretch}n 50p 50p {5 * stretch - 0.1:g}n {5 * stretch}n)",
+                  f"abridgein [{dq} {di} rst_n clk] [d_dq d_di d_rstn d_clk] controller_in"]
+    else:
+        lines += split_clock(corner, reset_ns, stretch, active_ns, stop_ns)
+        lines.append(f"abridgein [{dq} {di} rst_n clk] [d_dq d_di d_rstn d_analog_clk] controller_in")
+    return lines + [
         "rclk     clk_source clk 50",
         f"vrstn    rstn_source 0 pwl(0 0 {reset_ns}n 0 {reset_ns + 0.05}n {{vdd}})",
         "rrstn    rstn_source rst_n 50",
-        f"abridgein [{dq} {di} rst_n clk] [d_dq d_di d_rstn d_clk] controller_in",
         ".model controller_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
         f"acontroller [d_dq d_di d_rstn d_clk] [{digital}] controller_rtl",
         '.model controller_rtl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=10p',
@@ -106,10 +119,67 @@ def controller(corner, di="di", dq="dq", reset_ns=20, stretch=1):
     ]
 
 
+def split_clock(corner, reset_ns, stretch, active_ns, stop_ns):
+    """Clock edges split between an analog source and a digital one, merged by an OR gate.
+
+    An analog edge is a breakpoint, and the solver needs about 17 time points
+    to recover from one. Only the edges on which outputs move need an analog
+    time point, so the idle edges are digital and cost the solver nothing. The
+    analog pulses rise in 50 ps and fall slowly, and the digital ones rise
+    26 ps after the start of their period, where the analog ones cross vdd/2
+    and pass the bridge.
+    """
+    period = 5 * stretch
+    edges = [(2.5 + 5 * k) * stretch for k in range(int(stop_ns / period) + 1)]
+    first = [k for k, edge in enumerate(edges) if edge > reset_ns][2]
+    active = {round(instant * stretch, 6) for instant in active_ns}
+    points, idle = ["0 0"], ["0 0s"]
+    for k, edge in enumerate(edges):
+        if k < first or round(((k - first) * period) % (20 * period), 6) in active:
+            points.append(f"{edge:.4f}n 0 {edge + 0.05:.4f}n {{vdd}} {edge + 2.05:.4f}n 0")
+        else:
+            idle.append(f"{(edge + 0.026) * 1e-9:.7e} 1s\n{(edge + 2.5) * 1e-9:.7e} 0s")
+    (corner.folder / "idle_edges.txt").write_text("\n".join(idle) + "\n")
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return (["vclk     clk_source 0 pwl(" + rows[0]] + [f"+ {row}" for row in rows[1:]] + ["+ )",
+            "aidle    [d_idle_clk] idle_edges",
+            '.model idle_edges d_source(input_file="idle_edges.txt")',
+            "aclock   [d_analog_clk d_idle_clk] d_clk clock_merge",
+            ".model clock_merge d_or(rise_delay=1p fall_delay=1p)"])
+
+
 def empty_pairs(instance, vocm):
     """.ic lines that start every integrating pair with no charge, both plates at vocm."""
     nodes = [f"v({instance}.xnet.{pair}{side}{plate})" for pair in "ab" for side in "pn" for plate in "go"]
     return [".ic " + " ".join(f"{node}={vocm:.6g}" for node in nodes)]
+
+
+# ---------------------------------------------------------------------------
+# State at time zero
+# ---------------------------------------------------------------------------
+# Before the first conversion every switch of the network and the DAC is off,
+# so their plates float on leakage alone. At ss and -20 C that left the
+# operating point singular, and the comparators' SR latches sat at their
+# balance point. Every such node is therefore given its value here.
+def integrator_plates(instance, vdd):
+    """.ic lines for one integrator: empty pairs, sampled zero, DAC plates at rest."""
+    vocm, vcm = VOCM * vdd, vdd / 2
+    tops = [f"{instance}.{block}.t{path}" for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
+    bottoms = [f"{instance}.{block}.b{path}" for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
+    pairs = [f"{instance}.xnet.{pair}{side}{plate}" for pair in "ab" for side in "pn" for plate in "go"]
+    # series nodes between the DAC's phase and bit switches
+    upper = [f"{instance}.xdac.mp{k}{path}" for k in (1, 2) for path in "iq"]
+    lower = [f"{instance}.xdac.mn{k}{path}" for k in (1, 2) for path in "iq"]
+    values = {node: vocm for node in tops + pairs} | {node: vcm for node in bottoms}
+    values |= {node: vcm + 0.2 for node in upper} | {node: vcm - 0.2 for node in lower}
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
+
+
+def comparator_state(instance, outp, outn, vdd, bit):
+    """.ic lines that put a StrongARM in reset and its SR latch (outputs outp, outn) on bit."""
+    values = {f"{instance}.{node}": 0 for node in ("fp", "fn", "lp", "ln")}
+    values |= {f"{instance}.lpb": vdd, f"{instance}.lnb": vdd, outp: vdd if bit else 0, outn: 0 if bit else vdd}
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
 
 
 # ---------------------------------------------------------------------------
@@ -120,17 +190,25 @@ def run(corner, name, lines, minutes=30):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text("\n".join([f"* tolmer-iq {name} at {corner.name}", *lines, ".end", ""]))
+    before = child_cpu()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name} ran past {minutes} minutes") from None
+    CPU_SECONDS[name] = child_cpu() - before
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or FAILURE.search(text):
         found = FAILURE.search(text)
         raise SimulationError(f"{name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
     return text
+
+
+def child_cpu():
+    """User and system CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def report(figures):

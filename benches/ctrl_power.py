@@ -16,13 +16,15 @@ DEFAULT_NETLIST = REPO / "build" / "ctrl" / "ctrl_cells.spice"
 
 # Clock edges rise at 2.5 ns + k 5 ns and rst_n is released at 5 ns, so the
 # first conversion starts on the edge at 17.5 ns. The window runs from a
-# quiet point 1.25 ns before it over exactly two conversions.
+# quiet point 1.25 ns before it over exactly one conversion, in which every
+# phase output rises and falls once, one state bit moves each way and one of
+# the two data bits toggles, the mean activity of random bits.
 CLOCK_DELAY_NS = 2.5
 RESET_RELEASE_NS = 5.0
 FIRST_CONVERSION_NS = 17.5
 CONVERSION_NS = 100.0
 WINDOW_START_NS = FIRST_CONVERSION_NS - 1.25
-WINDOW_STOP_NS = WINDOW_START_NS + 2 * CONVERSION_NS
+WINDOW_STOP_NS = WINDOW_START_NS + CONVERSION_NS
 STOP_NS = WINDOW_STOP_NS + 1.0
 
 OUTPUTS = [
@@ -70,12 +72,12 @@ def write_deck(path, header, cell_spice, netlist):
     )
     deck = f"""controller power from the cell netlist
 * ---------------------------------------------------------------------------
-* ctrl_power.sp    controller supply power over two conversions
+* ctrl_power.sp    controller supply power over one conversion
 * ---------------------------------------------------------------------------
 .include {header}
 .include {cell_spice}
 .include {netlist}
-.option method=gear
+.option method=gear klu
 
 * supplies
 vsupply  vdd       0  {{vdd}}
@@ -86,9 +88,9 @@ vclk     clk_src   0  pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 50p 50p 2.45n 5n)
 rclk     clk_src   clk_pad  100
 vrst     rst_src   0  pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {{vdd}})
 rrst     rst_src   rst_n    100
-vdi      di_src    0  {comparator_bits([1, 0])}
+vdi      di_src    0  {comparator_bits([1])}
 rdi      di_src    di       100
-vdq      dq_src    0  {comparator_bits([0, 1])}
+vdq      dq_src    0  {comparator_bits([0])}
 rdq      dq_src    dq       100
 
 * clock root on the measured supply, 20 fF of clock route
@@ -100,7 +102,7 @@ xctrl clk rst_n di dq {" ".join(OUTPUTS)} vdd 0 ctrl
 * switch-driver inputs on their own supply, 10 fF of route each
 {loads}
 
-.tran 0.1n {STOP_NS}n
+.tran 0.1n {STOP_NS}n 0 1n
 .meas tran q_vdd integ i(vsupply) from={WINDOW_START_NS}n to={WINDOW_STOP_NS}n
 .meas tran v_vdd avg v(vdd) from={WINDOW_START_NS}n to={WINDOW_STOP_NS}n
 .end

@@ -16,6 +16,10 @@ RESET_NS = 20
 FIRST_NS = 32.5
 SAMPLE_NS = 55.0
 READ_NS = 90.0
+# the instants of a conversion at which the controller's outputs move
+ACTIVE_NS = (0, 40, 45, 55, 60, 65, 75)
+OUTPUTS = [f"v(c_{name})" for name in common.CONTROLLER_OUTPUTS]
+SAVED = [*OUTPUTS, "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
 TONE_HZ = spectrum.TONE_BIN / spectrum.RECORD / PERIOD
 AMPLITUDE = 0.1
 
@@ -37,11 +41,23 @@ def ramped(level, ramp):
     return f"{{{level}}}" if not ramp else f"pwl(0 0 {ramp:.6g} {{{level}}})"
 
 
+def initial_state(vdd, ramp):
+    """Both comparators latched on 0 and every plate empty at time zero; with a ramp, everything at 0 V."""
+    if ramp:
+        return ["* state at time zero: every node at 0 V with the supply",
+                *common.empty_pairs("xdut.xint1", 0), *common.empty_pairs("xdut.xint2", 0)]
+    return ["* state at time zero: both SR latches on bit 0, comparators in reset, every plate empty",
+            *common.integrator_plates("xdut.xint1", vdd), *common.integrator_plates("xdut.xint2", vdd),
+            *common.comparator_state("xdut.xcmpi", "xdut.li", "xdut.lib", vdd, 0),
+            *common.comparator_state("xdut.xcmpq", "xdut.lq", "xdut.lqb", vdd, 0)]
+
+
 def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="waves.txt"):
     """The modulator with its controller; with a ramp, the supply, references and quiet inputs rise from 0."""
     stop = (reset_ns + FIRST_NS - RESET_NS + (clocks + 1) * 100) * 1e-9
     lines = common.includes(corner)
-    lines += [".option reltol=1e-3",
+    # KLU is 1.5 times faster here and safe in a transient (it breaks .noise)
+    lines += [".option reltol=1e-3 klu",
               "* supply and references through their source resistance",
               f"vsupply  supply 0 {ramped('vdd', ramp)}", "rsupply  supply vdd 1",
               f"vrefp    refp_source 0 {ramped('vdd/2+0.2', ramp)}", "rrefp    refp_source vrefp 20",
@@ -59,11 +75,12 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="wa
     lines += ["xdut vinip vinin vinqp vinqn vrefp vrefn trim3 trim2 trim1 trim0",
               "+ c_hold1 c_hold2 c_st0 c_st1 c_st2 c_st3 c_phi_int c_samp_top c_samp_bot",
               "+ c_cmp_clk di dq vdd 0 qbpdsm"]
-    lines += common.controller(corner, reset_ns=reset_ns)
-    lines += common.empty_pairs("xdut.xint1", common.VOCM * corner.vdd) + common.empty_pairs("xdut.xint2", common.VOCM * corner.vdd)
-    saved = " ".join(save or ["v(c_hold1)", "v(c_dout_i)", "v(c_dout_q)", "v(vdd)", "v(vrefp)", "v(vrefn)",
-                              "i(vsupply)", "i(vrefp)", "i(vrefn)"])
-    lines += [f".tran 0.5n {stop:.6g}", f".save {saved}",
+    lines += common.controller(corner, reset_ns=reset_ns, active_ns=ACTIVE_NS, stop_ns=stop * 1e9)
+    lines += initial_state(corner.vdd, ramp)
+    saved = " ".join(save or SAVED)
+    # The step limit is 1 ns. The default (0.5 ns) put two points into every
+    # quiet nanosecond, a third of the run once the idle clock edges were gone.
+    lines += [f".tran 0.5n {stop:.6g} 0 1n", f".save {saved}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata {table} {saved}", ".endc"]
     return lines
@@ -74,13 +91,28 @@ def conversion_starts(time, hold, vdd):
     return np.array([time[k] + (vdd / 2 - hold[k]) / (hold[k + 1] - hold[k]) * (time[k + 1] - time[k]) for k in rising])
 
 
+def check_edges(time, trace, starts, vdd):
+    """Every controller output must move within 0.5 ns of an instant in ACTIVE_NS, the only analog clock edges."""
+    for name in OUTPUTS:
+        values = trace[name]
+        moves = np.nonzero((values[:-1] < vdd / 2) != (values[1:] < vdd / 2))[0]
+        for index in moves:
+            if time[index] < starts[0] - 1e-9:
+                continue
+            offset = ((time[index] - starts[0]) % PERIOD) * 1e9
+            if min(abs(offset - instant) for instant in (*ACTIVE_NS, 100)) > 0.5:
+                raise common.SimulationError(f"{name} moved {offset:.2f} ns into a conversion, on a digital clock edge")
+
+
 def controller_power(corner):
+    before = common.child_cpu()
     done = subprocess.run([sys.executable, str(common.ROOT / "benches/ctrl_power.py")], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(corner.folder)}, timeout=1800)
-    (corner.folder / "ctrl_power.log").write_text(done.stdout + done.stderr)
+    common.CPU_SECONDS["ctrl_power"] = common.child_cpu() - before
+    (corner.folder / "ctrl_power.out").write_text(done.stdout + done.stderr)
     values = [line.split("=")[1] for line in done.stdout.split("\n") if line.startswith("ctrl_power_mw =")]
     if done.returncode != 0 or len(values) != 1:
-        raise common.SimulationError("the controller's power run failed; see ctrl_power.log")
+        raise common.SimulationError("the controller's power run failed; see ctrl_power.out and ctrl_power.log")
     return float(values[0])
 
 
@@ -88,12 +120,12 @@ def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
     code = common.FIXED_CODE
-    common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=95)
-    names = ["v(c_hold1)", "v(c_dout_i)", "v(c_dout_q)", "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
-    time, trace = waveform.read_table(corner.folder / "modulator.txt", names)
+    common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+    time, trace = waveform.read_table(corner.folder / "modulator.txt", SAVED)
     starts = conversion_starts(time, trace["v(c_hold1)"], corner.vdd)
     if len(starts) < clocks or abs(starts[0] - FIRST_NS * 1e-9) > 2e-9:
         raise common.SimulationError(f"the controller started {len(starts)} conversions, the first at {starts[:1]} s")
+    check_edges(time, trace, starts, corner.vdd)
     bits_i = [round(waveform.value_at(time, trace["v(c_dout_i)"], start + READ_NS * 1e-9) / corner.vdd) for start in starts[:clocks]]
     bits_q = [round(waveform.value_at(time, trace["v(c_dout_q)"], start + READ_NS * 1e-9) / corner.vdd) for start in starts[:clocks]]
     (corner.folder / "bits.txt").write_text("".join(f"{i} {q}\n" for i, q in zip(bits_i, bits_q)))
@@ -109,6 +141,14 @@ def main():
     control = controller_power(corner)
     figures |= {"analog_power_mw": (supply + references) * 1e3, "ctrl_power_mw": control,
                 "power_mw": (supply + references) * 1e3 + control}
+
+    # cost of the run, so that every sign-off report carries it
+    simulated = time[-1] / PERIOD
+    figures |= {"sim_cpu_min": sum(common.CPU_SECONDS.values()) / 60,
+                "deck_cpu_min": common.CPU_SECONDS["modulator"] / 60,
+                "ctrl_cpu_min": common.CPU_SECONDS["ctrl_power"] / 60,
+                "cpu_seconds_per_clock": common.CPU_SECONDS["modulator"] / simulated,
+                "points_per_clock": len(time) / simulated}
     common.report(figures)
 
 

@@ -9,6 +9,8 @@
 * ---------------------------------------------------------------------------
 * The cross-coupled NOR pair lets the pairs connect only once reset has
 * fallen, and reset rise only once the pairs are off, one gate apart.
+* rst must fall before phi rises: a chain of two inverters for rst left
+* phi 240 ps ahead, and the reset switch then took 30% of the charge.
 xholdn    holdn  hold          vdd vss sg13g2_inv_1
 xconn     conn   holdn  reset  vdd vss sg13g2_nor2_1
 xreset    reset  hold   conn   vdd vss sg13g2_nor2_1
@@ -18,14 +20,21 @@ xrstb     rstb   reset         vdd vss sg13g2_inv_2
 * ---------------------------------------------------------------------------
 * Swap enables, pair A in mode k and pair B in mode k+1
 * ---------------------------------------------------------------------------
-xca0      ca0    conn   st0    vdd vss sg13g2_and2_1
-xca1      ca1    conn   st1    vdd vss sg13g2_and2_1
-xca2      ca2    conn   st2    vdd vss sg13g2_and2_1
-xca3      ca3    conn   st3    vdd vss sg13g2_and2_1
-xcb0      cb0    conn   st3    vdd vss sg13g2_and2_1
-xcb1      cb1    conn   st0    vdd vss sg13g2_and2_1
-xcb2      cb2    conn   st1    vdd vss sg13g2_and2_1
-xcb3      cb3    conn   st2    vdd vss sg13g2_and2_1
+* ca(k) and cb(k+1) are the same function, so they share one NAND and each
+* plate group gets its own inverter, as strong as the output stage of an
+* and2_1 (16 um of switch gates each).
+xsel0     sel0   conn   st0    vdd vss sg13g2_nand2_1
+xsel1     sel1   conn   st1    vdd vss sg13g2_nand2_1
+xsel2     sel2   conn   st2    vdd vss sg13g2_nand2_1
+xsel3     sel3   conn   st3    vdd vss sg13g2_nand2_1
+xca0      ca0    sel0          vdd vss sg13g2_inv_1
+xca1      ca1    sel1          vdd vss sg13g2_inv_1
+xca2      ca2    sel2          vdd vss sg13g2_inv_1
+xca3      ca3    sel3          vdd vss sg13g2_inv_1
+xcb0      cb0    sel3          vdd vss sg13g2_inv_1
+xcb1      cb1    sel0          vdd vss sg13g2_inv_1
+xcb2      cb2    sel1          vdd vss sg13g2_inv_1
+xcb3      cb3    sel2          vdd vss sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
 * Sampling and integration phases

@@ -22,22 +22,23 @@ xbclk     clk    cmp_clk    vdd vss sg13g2_buf_4
 * ---------------------------------------------------------------------------
 * Integrators
 * ---------------------------------------------------------------------------
-xint1   vinip vinin vinqp vinqn o1ip o1in o1qp o1qn bi bib bq bqb
+xint1   vinip vinin vinqp vinqn o1ip o1in o1qp o1qn di bib dq bqb
 +       h1 s0 s1 s2 s3 p sto sbo vrefp vrefn vtgn vtgp vocm vdd vss cint1
-xint2   o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn bi bib bq bqb
+xint2   o1ip o1in o1qp o1qn o2ip o2in o2qp o2qn di bib dq bqb
 +       h2 s0 s1 s2 s3 p sto sbo vrefp vrefn vtgn vtgp vocm vdd vss cint2
 
 * ---------------------------------------------------------------------------
-* Quantizer and bit buffers
+* Quantizer and bit lines
 * ---------------------------------------------------------------------------
+* Each bit line is driven by an inverter from the opposite latch output, so
+* both latch outputs carry the same load. The true lines are also the
+* controller's inputs di and dq.
 xcmpi     o2ip o2in clk li lib vdd vss strongarm
 xcmpq     o2qp o2qn clk lq lqb vdd vss strongarm
-xbi       bi     li         vdd vss sg13g2_buf_2
-xbib      bib    lib        vdd vss sg13g2_buf_2
-xbq       bq     lq         vdd vss sg13g2_buf_2
-xbqb      bqb    lqb        vdd vss sg13g2_buf_2
-xdi       di     bi         vdd vss sg13g2_buf_1
-xdq       dq     bq         vdd vss sg13g2_buf_1
+xbi       di     lib        vdd vss sg13g2_inv_2
+xbib      bib    li         vdd vss sg13g2_inv_2
+xbq       dq     lqb        vdd vss sg13g2_inv_2
+xbqb      bqb    lq         vdd vss sg13g2_inv_2
 
 * ---------------------------------------------------------------------------
 * Dead-zone trim and output common-mode reference
@@ -50,8 +51,8 @@ xtrim     trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd vss trimladder
 xwvtgn    vtgn   vss  cparasitic c=20f
 xwvtgp    vtgp   vss  cparasitic c=20f
 xwvocm    vocm   vss  cparasitic c=20f
-xwbi      bi     vss  cparasitic c=8f
+xwbi      di     vss  cparasitic c=8f
 xwbib     bib    vss  cparasitic c=8f
-xwbq      bq     vss  cparasitic c=8f
+xwbq      dq     vss  cparasitic c=8f
 xwbqb     bqb    vss  cparasitic c=8f
 .ends qbpdsm

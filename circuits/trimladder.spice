@@ -3,14 +3,14 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Ladder of 40 equal rppd segments, tap k at k/40 of vdd
+* Ladder of 40 equal rppd units, tap k at k/40 of vdd
 * ---------------------------------------------------------------------------
 * vtgn takes taps 25 to 40 and vtgp taps 15 to 0, so code 0 (0.625 and
 * 0.375 of vdd) is the widest dead zone and code 15 (vdd and vss) the
 * narrowest. vocm is tap 9, 0.225 of vdd.
 .subckt trimladder trim3 trim2 trim1 trim0 vtgn vtgp vocm vdd vss
 
-xr00      t1    vss   vss   rppd  w=0.5u l=2.4u  $ 1.4 kohm, 22 uA in 40 segments at 1.2 V
+xr00      t1    vss   vss   rppd  w=0.5u l=2.4u  $ 1.4 kohm, 22 uA through the ladder at 1.2 V
 xr01      t2    t1    vss   rppd  w=0.5u l=2.4u
 xr02      t3    t2    vss   rppd  w=0.5u l=2.4u
 xr03      t4    t3    vss   rppd  w=0.5u l=2.4u
@@ -25,31 +25,28 @@ xr11      t12   t11   vss   rppd  w=0.5u l=2.4u
 xr12      t13   t12   vss   rppd  w=0.5u l=2.4u
 xr13      t14   t13   vss   rppd  w=0.5u l=2.4u
 xr14      t15   t14   vss   rppd  w=0.5u l=2.4u
-xr15      t16   t15   vss   rppd  w=0.5u l=2.4u
-xr16      t17   t16   vss   rppd  w=0.5u l=2.4u
-xr17      t18   t17   vss   rppd  w=0.5u l=2.4u
-xr18      t19   t18   vss   rppd  w=0.5u l=2.4u
-xr19      t20   t19   vss   rppd  w=0.5u l=2.4u
-xr20      t21   t20   vss   rppd  w=0.5u l=2.4u
-xr21      t22   t21   vss   rppd  w=0.5u l=2.4u
-xr22      t23   t22   vss   rppd  w=0.5u l=2.4u
-xr23      t24   t23   vss   rppd  w=0.5u l=2.4u
-xr24      t25   t24   vss   rppd  w=0.5u l=2.4u
-xr25      t26   t25   vss   rppd  w=0.5u l=2.4u
-xr26      t27   t26   vss   rppd  w=0.5u l=2.4u
-xr27      t28   t27   vss   rppd  w=0.5u l=2.4u
-xr28      t29   t28   vss   rppd  w=0.5u l=2.4u
-xr29      t30   t29   vss   rppd  w=0.5u l=2.4u
-xr30      t31   t30   vss   rppd  w=0.5u l=2.4u
-xr31      t32   t31   vss   rppd  w=0.5u l=2.4u
-xr32      t33   t32   vss   rppd  w=0.5u l=2.4u
-xr33      t34   t33   vss   rppd  w=0.5u l=2.4u
-xr34      t35   t34   vss   rppd  w=0.5u l=2.4u
-xr35      t36   t35   vss   rppd  w=0.5u l=2.4u
-xr36      t37   t36   vss   rppd  w=0.5u l=2.4u
-xr37      t38   t37   vss   rppd  w=0.5u l=2.4u
-xr38      t39   t38   vss   rppd  w=0.5u l=2.4u
-xr39      vdd   t39   vss   rppd  w=0.5u l=2.4u
+
+* Taps 16 to 24 are never selected, so one body of ten units' resistance
+* spans them. It has two contacts where the units had twenty, so it is
+* exact at tt and within 1.4% at the corners, which moves no tap by more
+* than 1.5 mV.
+xr15      t25   t15   vss   rppd  w=0.5u l=26.485u
+
+xr16      t26   t25   vss   rppd  w=0.5u l=2.4u
+xr17      t27   t26   vss   rppd  w=0.5u l=2.4u
+xr18      t28   t27   vss   rppd  w=0.5u l=2.4u
+xr19      t29   t28   vss   rppd  w=0.5u l=2.4u
+xr20      t30   t29   vss   rppd  w=0.5u l=2.4u
+xr21      t31   t30   vss   rppd  w=0.5u l=2.4u
+xr22      t32   t31   vss   rppd  w=0.5u l=2.4u
+xr23      t33   t32   vss   rppd  w=0.5u l=2.4u
+xr24      t34   t33   vss   rppd  w=0.5u l=2.4u
+xr25      t35   t34   vss   rppd  w=0.5u l=2.4u
+xr26      t36   t35   vss   rppd  w=0.5u l=2.4u
+xr27      t37   t36   vss   rppd  w=0.5u l=2.4u
+xr28      t38   t37   vss   rppd  w=0.5u l=2.4u
+xr29      t39   t38   vss   rppd  w=0.5u l=2.4u
+xr30      vdd   t39   vss   rppd  w=0.5u l=2.4u
 
 * ---------------------------------------------------------------------------
 * Complements of the code

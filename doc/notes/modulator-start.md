@@ -1,0 +1,52 @@
+<!-- ------------------------------------------------------------------------
+     modulator-start.md    operating point and state at time zero of the modulator deck
+------------------------------------------------------------------------- -->
+# Start of the modulator deck
+
+## 1 Failure
+
+At ss, 1.08 V and -20 C the modulator deck stopped before its first time point. Dynamic gmin
+stepping, true gmin stepping and source stepping all failed, and the transient operating point
+ended with NaN on every node ("Transient solution failed") after 75 CPU seconds. The deck at the
+other corners passed its operating point only through the same fallback, which left both SR
+latches of the comparators at their balance point, so the first bits came from numerical noise.
+
+## 2 Cause
+
+Before the first conversion the controller is in reset and holds every phase low, so every
+switch of the two capacitor networks and the two DACs is off. The sampling plates, the DAC plates,
+the integrating pairs and the series nodes between the DAC's phase and bit switches are then tied
+to the rest of the circuit only by capacitors and by the leakage of off transistors. At ss and
+-20 C that leakage is a few fA, and the Jacobian of the operating point is close to singular.
+The SR latch adds a metastable solution of its own.
+
+## 3 Fix
+
+Every deck now sets these nodes with .ic. ngspice holds them during the operating point and
+releases them at the first time point, so the operating point is well posed and the transient
+starts from a known state. The values used are given in the table below.
+
+| Nodes | Value at time zero |
+|---|---|
+| Integrating pairs A and B, both plates | vocm (no charge) |
+| Sampling and DAC top plates | vocm |
+| Sampling and DAC bottom plates | vdd/2 (a sampled zero) |
+| DAC series nodes on the vrefp side | vdd/2 + 0.2 V |
+| DAC series nodes on the vrefn side | vdd/2 - 0.2 V |
+| StrongARM internal nodes fp, fn, lp, ln | 0 (reset) |
+| StrongARM isolation inverter outputs | vdd |
+| SR latch outputs | bit 0 on both paths (outp low) |
+
+The functions are integrator_plates and comparator_state in benches/common.py. With a supply ramp
+(the start-up bench) every node starts at 0 V with the supply, which is a trivial operating
+point, and only the pairs are named.
+
+With these lines the operating point converged by dynamic gmin stepping at ss_cold, and the
+transient ran, with both the default solver and KLU. Raising reltol to 1e-4 and more gmin or
+source steps had not helped before, because the matrix itself was near singular.
+
+## 4 Check
+
+Two runs of the modulator deck that differ only in stop time (8 and 10 conversions) must give
+the same bits over their first 8 conversions. The results are in the CPU note (modulator-cpu.md,
+section 4).
