@@ -9,8 +9,9 @@
 * ---------------------------------------------------------------------------
 * The cross-coupled NOR pair lets the pairs connect only once reset has
 * fallen, and reset rise only once the pairs are off, one gate apart.
-* rst must fall before phi rises: a chain of two inverters for rst left
-* phi 240 ps ahead, and the reset switch then took 30% of the charge.
+* rst must stay as fast as phi. With rst from a chain of two inverters,
+* phi rose 240 ps before rst fell (90 ps with buf_2), and the reset switch
+* took 30% of the first integration's charge.
 xholdn    holdn  hold          vdd vss sg13g2_inv_1
 xconn     conn   holdn  reset  vdd vss sg13g2_nor2_1
 xreset    reset  hold   conn   vdd vss sg13g2_nor2_1

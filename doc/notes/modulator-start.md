@@ -42,11 +42,12 @@ The functions are integrator_plates and comparator_state in benches/common.py. W
 point, and only the pairs are named.
 
 With these lines the operating point converged by dynamic gmin stepping at ss_cold, and the
-transient ran, with both the default solver and KLU. Raising reltol to 1e-4 and more gmin or
-source steps had not helped before, because the matrix itself was near singular.
+transient ran, with both the default solver and KLU. The design review (R21) records that KLU,
+reltol 1e-4 and more gmin or source steps had not helped, which fits a matrix that was itself
+near singular.
 
 ## 4 Check
 
 Two runs of the modulator deck that differ only in stop time (8 and 10 conversions) must give
-the same bits over their first 8 conversions. The results are in the CPU note (modulator-cpu.md,
-section 4).
+the same bits over their first 8 conversions. The runs and their bits are listed in the note on
+the CPU time of the modulator run, section 4.
