@@ -41,20 +41,21 @@ amplifiers' response), and those are now most of the run.
 
 ## 3 Changes and their effect
 
-All runs below are at tt on the modulator deck with the bits read as in the bench. Points and
-iterations are per 100 ns clock over the whole run, the reset period included.
+All runs below are at tt on the modulator deck, 8 clocks for the first row and 4 for the
+others. Points and iterations are per 100 ns clock over the whole run, the reset period
+included.
 
 | Deck | Points per clock | Iterations per clock |
 |---|---|---|
 | Committed deck, default solver, clock at 50% duty | 882 | 3422 |
-| KLU, merged clock edge, leaner drivers and ladder, state at time zero | 786 | 2861 |
+| KLU, merged clock edge, leaner drivers and ladder, state at time zero | 785 | 2903 |
 | Idle clock edges from a digital source | 611 | 2442 |
 | Step limit of 1 ns | 542 | 2326 |
 
-The cost of one iteration fell with KLU (1.47 times, measured before on the same deck) and with
-the device count below. On a quiet machine the committed deck took 87 CPU minutes for 288 clocks
-at tt, so the deck above should take about 87 x (2326 / 3422) x (609 / 666) / 1.47, or 37 CPU
-minutes. The controller's power run adds about 1.3 CPU minutes.
+The cost of one iteration fell with KLU and with the device count below. Run one after the
+other on the same loaded machine, four clocks of the committed deck took 60.8 CPU seconds per
+clock and four clocks of the deck above 20.1, a factor of 3.0. The committed deck took 87 CPU
+minutes for 288 clocks at tt on a quiet machine, so the deck above should take about 29 there.
 
 The device counts of the macro before and after are given below.
 
@@ -91,8 +92,48 @@ by 0.7 to 1.8 mV, so the changes stay within the error that reltol 1e-3 already 
 
 ## 4 Runs
 
-PLACEHOLDER
+The machine was shared with other runs throughout (load average 4 to 8 on 8 cores), which
+raised every CPU time by 2 to 3 times over a quiet machine. The 32-clock pilots and the full run
+below were made with `signoff sim benches/typical.toml modulator` on commit 97decdf, at trim
+code 8, with the controller's power run included. The pilots give no spectrum.
+
+| Corner | Clocks | Deck CPU (min) | Controller CPU (min) | CPU per clock (s) | Points per clock | Power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 32 | 8.98 | 1.34 | 16.2 | 541 | 0.406 |
+| ss_cold | 32 | 9.34 | 1.33 | 16.8 | 549 | 0.216 |
+| ss_hot | 32 | 8.33 | 1.18 | 15.0 | 516 | 0.237 |
+| ff_hot | 32 | 8.94 | 1.43 | 16.1 | 529 | 0.738 |
+| tt | 288 | 76.0 | 1.29 | 15.8 | 536 | 0.406 |
+
+The full run at tt gave the figures below.
+
+| Figure | Value |
+|---|---|
+| sndr_db | 62.09 |
+| sir_db | 98.06 |
+| closure | 0 |
+| npd_db | -15.05 |
+| analog_power_mw | 0.260 |
+| ctrl_power_mw | 0.145 |
+
+The committed deck's pilot at tt had taken about 20 CPU minutes for 32 clocks, and its
+controller's power run 5 minutes of wall time for two conversions. The power run now covers one
+conversion with KLU and a 1 ns step limit, and gave 0.1454 mW against 0.1457 mW for the
+two-conversion run at tt.
+
+Two runs that differ only in stop time (8 and 10 conversions) gave the same bits over their
+first 8 conversions, listed below. At tt their waveforms agree exactly over the first 800 ns.
+
+| Corner | Bits (I Q) of conversions 0 to 7 in both runs |
+|---|---|
+| tt | 01 00 01 10 00 11 00 10 |
+| ss_cold | 01 00 01 00 01 01 01 10 |
 
 ## 5 What still costs most
 
-PLACEHOLDER
+The 5 ns slots that start at the seven instants hold 84% of the points of the full run at tt
+(442 of 524 a clock). Each takes 32 to 65 points in its first nanosecond, where the analog clock
+edge, the bridge ramps and the kit buffers switch, and the ring amplifiers' response the rest. About one attempted point in five is rejected, and each point takes about
+four Newton iterations. The ring amplifiers are 248 of the 578 PSP instances. The next steps,
+not taken here, are a controller with inverted outputs so that the top level can enter through
+inverters (20 instances), and xtrtol 2 (10% fewer iterations, 0.6 mV).

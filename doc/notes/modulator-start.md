@@ -7,18 +7,19 @@
 
 At ss, 1.08 V and -20 C the modulator deck stopped before its first time point. Dynamic gmin
 stepping, true gmin stepping and source stepping all failed, and the transient operating point
-ended with NaN on every node ("Transient solution failed") after 75 CPU seconds. The deck at the
-other corners passed its operating point only through the same fallback, which left both SR
-latches of the comparators at their balance point, so the first bits came from numerical noise.
+ended with NaN on every node ("Transient solution failed") after 75 CPU seconds. At tt the
+same deck failed gmin and source stepping too and fell back to the transient operating point,
+which left both SR latches of the comparators at their balance point, so the first bits came
+from numerical noise.
 
 ## 2 Cause
 
 Before the first conversion the controller is in reset and holds every phase low, so every
-switch of the two capacitor networks and the two DACs is off. The sampling plates, the DAC plates,
-the integrating pairs and the series nodes between the DAC's phase and bit switches are then tied
-to the rest of the circuit only by capacitors and by the leakage of off transistors. At ss and
--20 C that leakage is a few fA, and the Jacobian of the operating point is close to singular.
-The SR latch adds a metastable solution of its own.
+switch of the two capacitor networks and the two DACs is off. The integrating pairs were set at
+time zero already, but the sampling plates, the DAC plates and the series nodes between the DAC's
+phase and bit switches were tied to the rest of the circuit only by capacitors and by the leakage
+of off transistors. That leakage is smallest at ss and -20 C, where the Jacobian of the
+operating point came closest to singular. The SR latch adds a metastable solution of its own.
 
 ## 3 Fix
 
@@ -41,8 +42,8 @@ The functions are integrator_plates and comparator_state in benches/common.py. W
 (the start-up bench) every node starts at 0 V with the supply, which is a trivial operating
 point, and only the pairs are named.
 
-With these lines the operating point converged by dynamic gmin stepping at ss_cold, and the
-transient ran, with both the default solver and KLU. The design review (R21) records that KLU,
+With these lines the operating point converged by dynamic gmin stepping at all four corners,
+and at ss_cold with both the default solver and KLU, and every transient ran. The design review (R21) records that KLU,
 reltol 1e-4 and more gmin or source steps had not helped, which fits a matrix that was itself
 near singular.
 
