@@ -104,17 +104,22 @@ code 8, with the controller's power run included. The pilots give no spectrum.
 | ss_hot | 32 | 8.33 | 1.18 | 15.0 | 516 | 0.237 |
 | ff_hot | 32 | 8.94 | 1.43 | 16.1 | 529 | 0.738 |
 | tt | 288 | 76.0 | 1.29 | 15.8 | 536 | 0.406 |
+| ss_cold | 288 | 84.3 | 1.42 | 17.5 | 552 | 0.216 |
 
-The full run at tt gave the figures below.
+The full runs gave the figures below.
 
-| Figure | Value |
-|---|---|
-| sndr_db | 62.09 |
-| sir_db | 98.06 |
-| closure | 0 |
-| npd_db | -15.05 |
-| analog_power_mw | 0.260 |
-| ctrl_power_mw | 0.145 |
+| Figure | tt | ss_cold |
+|---|---|---|
+| sndr_db | 62.09 | 38.88 |
+| sir_db | 98.06 | 41.70 |
+| closure | 0 | 0 |
+| npd_db | -15.05 | -14.55 |
+| analog_power_mw | 0.260 | 0.104 |
+| ctrl_power_mw | 0.145 | 0.112 |
+
+At ss_cold the in-band noise is 23 dB above that at tt, which fits the first-cut ring
+amplifier's slow settling and reset limit cycle at that corner, and the record only just meets
+the 38 dB row.
 
 The committed deck's pilot at tt had taken about 20 CPU minutes for 32 clocks, and its
 controller's power run 5 minutes of wall time for two conversions. The power run now covers one
