@@ -94,8 +94,9 @@ by 0.7 to 1.8 mV, so the changes stay within the error that reltol 1e-3 already 
 
 The machine was shared with other runs throughout (load average 4 to 8 on 8 cores), which
 raised every CPU time by 2 to 3 times over a quiet machine. The 32-clock pilots and the full run
-below were made with `signoff sim benches/typical.toml modulator` on commit 97decdf, at trim
-code 8, with the controller's power run included. The pilots give no spectrum.
+below were made with `signoff sim benches/typical.toml modulator` on commit 97decdf (later
+commits changed only comments and notes), at trim code 8, with the controller's power run
+included. The pilots give no spectrum.
 
 | Corner | Clocks | Deck CPU (min) | Controller CPU (min) | CPU per clock (s) | Points per clock | Power (mW) |
 |---|---|---|---|---|---|---|
@@ -105,17 +106,18 @@ code 8, with the controller's power run included. The pilots give no spectrum.
 | ff_hot | 32 | 8.94 | 1.43 | 16.1 | 529 | 0.738 |
 | tt | 288 | 76.0 | 1.29 | 15.8 | 536 | 0.406 |
 | ss_cold | 288 | 84.3 | 1.42 | 17.5 | 552 | 0.216 |
+| ss_hot | 288 | 77.9 | 1.49 | 16.1 | 514 | 0.237 |
 
 The full runs gave the figures below.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| sndr_db | 62.09 | 38.88 |
-| sir_db | 98.06 | 41.70 |
-| closure | 0 | 0 |
-| npd_db | -15.05 | -14.55 |
-| analog_power_mw | 0.260 | 0.104 |
-| ctrl_power_mw | 0.145 | 0.112 |
+| Figure | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| sndr_db | 62.09 | 38.88 | 56.31 |
+| sir_db | 98.06 | 41.70 | 63.45 |
+| closure | 0 | 0 | 0 |
+| npd_db | -15.05 | -14.55 | -14.41 |
+| analog_power_mw | 0.260 | 0.104 | 0.123 |
+| ctrl_power_mw | 0.145 | 0.112 | 0.114 |
 
 At ss_cold the in-band noise is 23 dB above that at tt, which fits the first-cut ring
 amplifier's slow settling and reset limit cycle at that corner, and the record only just meets
