@@ -82,7 +82,7 @@ above or the one before it.
 | xtrtol 2 | 10% fewer | outputs moved by up to 0.6 mV against the trtol of 1 that XSPICE sets |
 | xtrtol 4 | 18% fewer | outputs moved by up to 2.3 mV |
 | abstol 1e-10 and vntol 1e-5 | 4% fewer | too little to pay for a looser Newton test |
-| d_cosim output delay of 100 ps | 3% fewer | moved outputs by up to 2.8 mV |
+| d_cosim output delay of 100 ps | 3% fewer | too little for moving every phase by 90 ps |
 | Step limit of 2 ns | 2% fewer than 1 ns | moved outputs by up to 2.1 mV |
 
 To judge accuracy, every option was compared with a run at reltol 1e-4 over the first five
@@ -93,7 +93,7 @@ by 0.7 to 1.8 mV, so the changes stay within the error that reltol 1e-3 already 
 ## 4 Runs
 
 The machine was shared with other runs throughout (load average 4 to 8 on 8 cores), which
-raised every CPU time by 2 to 3 times over a quiet machine. The 32-clock pilots and the full run
+raised every CPU time by 2 to 3 times over a quiet machine. The 32-clock pilots and the full runs
 below were made with `signoff sim benches/typical.toml modulator` on commit 97decdf (later
 commits changed only comments and notes), at trim code 8, with the controller's power run
 included. The pilots give no spectrum.
@@ -125,8 +125,8 @@ the 38 dB row.
 
 The committed deck's pilot at tt had taken about 20 CPU minutes for 32 clocks, and its
 controller's power run 5 minutes of wall time for two conversions. The power run now covers one
-conversion with KLU and a 1 ns step limit, and gave 0.1454 mW against 0.1457 mW for the
-two-conversion run at tt.
+conversion with KLU and a 1 ns step limit, and gave 0.1454 mW in 81 CPU seconds against
+0.1457 mW in 192 for the two-conversion run at tt, one after the other on the same machine.
 
 Two runs that differ only in stop time (8 and 10 conversions) gave the same bits over their
 first 8 conversions, listed below. At tt their waveforms agree exactly over the first 800 ns.
