@@ -107,17 +107,18 @@ included. The pilots give no spectrum.
 | tt | 288 | 76.0 | 1.29 | 15.8 | 536 | 0.406 |
 | ss_cold | 288 | 84.3 | 1.42 | 17.5 | 552 | 0.216 |
 | ss_hot | 288 | 77.9 | 1.49 | 16.1 | 514 | 0.237 |
+| ff_hot | 288 | 79.3 | 1.53 | 16.4 | 523 | 0.738 |
 
 The full runs gave the figures below.
 
-| Figure | tt | ss_cold | ss_hot |
-|---|---|---|---|
-| sndr_db | 62.09 | 38.88 | 56.31 |
-| sir_db | 98.06 | 41.70 | 63.45 |
-| closure | 0 | 0 | 0 |
-| npd_db | -15.05 | -14.55 | -14.41 |
-| analog_power_mw | 0.260 | 0.104 | 0.123 |
-| ctrl_power_mw | 0.145 | 0.112 | 0.114 |
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db | 62.09 | 38.88 | 56.31 | 62.88 |
+| sir_db | 98.06 | 41.70 | 63.45 | 71.82 |
+| closure | 0 | 0 | 0 | 0 |
+| npd_db | -15.05 | -14.55 | -14.41 | -17.03 |
+| analog_power_mw | 0.260 | 0.104 | 0.123 | 0.543 |
+| ctrl_power_mw | 0.145 | 0.112 | 0.114 | 0.195 |
 
 At ss_cold the in-band noise is 23 dB above that at tt, which fits the first-cut ring
 amplifier's slow settling and reset limit cycle at that corner, and the record only just meets
