@@ -1,26 +1,147 @@
+<!-- ------------------------------------------------------------------------
+     modulator-cpu.md    CPU time of the whole-modulator run and what sets it
+------------------------------------------------------------------------- -->
 # CPU time of the modulator run
 
-The budget for the 288-clock transistor run was up to 20 minutes a corner. The 32-clock pilot
-at tt (make pilot) took 28 minutes of wall time for the modulator deck on a shared machine, about
-20 minutes of it on its own thread, plus 5 minutes for the controller's power run. The full
-288-clock run would take about 3 hours a corner on one thread. That run has not been made.
+## 1 Cost model
 
-## Cause
+The modulator deck runs the transistor-level macro for 288 clocks with the controller in
+d_cosim. Its CPU time is the number of Newton iterations times the cost of one iteration, and
+nearly all of an iteration is the evaluation of the PSP and rppd instances, which have no bypass.
+The iterations follow the accepted and rejected time points, about four to a point. The bench
+prints both parts as figures so that every sign-off report carries them.
 
-The deck holds 634 PSP transistors (160 of them in the kit-cell switch drivers), and device
-evaluation takes about 85% of ngspice's time. The analog clock that feeds the controller through its bridge puts a breakpoint every
-2.5 ns, and about 15 time points follow each one, which is more than half of all time points
-when the circuit is quiet. Each phase edge adds 25 to 55 points. Tolerances (reltol 1e-4
-against 1e-3, trtol, a larger maximum step) changed the count by less than 15%, and KLU did not
-change the time.
+| Figure | Meaning |
+|---|---|
+| sim_cpu_min | CPU minutes of the modulator deck and the controller's power run |
+| deck_cpu_min | CPU minutes of the modulator deck alone |
+| ctrl_cpu_min | CPU minutes of the controller's power run |
+| cpu_seconds_per_clock | deck CPU seconds per simulated 100 ns clock |
+| points_per_clock | accepted time points per simulated clock |
 
-A clock made in the event domain (d_osc) removed the breakpoints but made the Icarus shim report
-time reversals whenever ngspice rejected a step, so it was not taken.
+CPU seconds per clock depend on the load of the machine, because eight ngspice runs on eight
+cores share the caches and the memory bus. Points per clock do not, so they are the figure to
+compare between runs made at different times.
 
-## What was done
+## 2 Where the time points go
 
-The sign-off configuration lets the modulator bench run for 15 minutes and then stop, so CI
-stays within its time and the modulator rows stand in signoff/pending. make typical and make
-corners run the same bench under benches/typical.toml, whose time-out is forty times longer.
-Cutting the run to fit would need the clock breakpoints gone from the deck, or fewer devices in
-the switch drivers, and both are open.
+A breakpoint of an analog source cuts the next step to a tenth of the shorter of the last step
+and the gap to the next breakpoint, and the step then at most doubles per point. A clock edge
+of 50 ps therefore cost 17 to 19 points even when nothing else moved, and the 20 edges of a
+conversion were 340 of its 790 points. Only 7 of the 20 edges move a controller output (0, 40,
+45, 55, 60, 65 and 75 ns). The other 13 now come from a digital source (d_source) merged with the
+analog clock by an OR gate, and the analog clock carries only the 7 edges that need an analog
+time point. The bench checks that every controller output moves within 0.5 ns of one of those
+instants, and fails otherwise.
+
+With the idle edges gone, the 0.5 ns step limit that .tran took from its print step put two
+points into every quiet nanosecond. The deck now limits the step to 1 ns. Each of the 7 instants
+still costs 35 to 85 points (the bridge ramp, the kit buffers, the switches and the ring
+amplifiers' response), and those are now most of the run.
+
+## 3 Changes and their effect
+
+All runs below are at tt on the modulator deck, 8 clocks for the first row and 4 for the
+others. Points and iterations are per 100 ns clock over the whole run, the reset period
+included.
+
+| Deck | Points per clock | Iterations per clock |
+|---|---|---|
+| Committed deck, default solver, clock at 50% duty | 882 | 3422 |
+| KLU, merged clock edge, leaner drivers and ladder, state at time zero | 785 | 2903 |
+| Idle clock edges from a digital source | 611 | 2442 |
+| Step limit of 1 ns | 542 | 2326 |
+
+The cost of one iteration fell with KLU and with the device count below. Run one after the
+other on the same loaded machine, four clocks of the committed deck took 60.8 CPU seconds per
+clock and four clocks of the deck above 20.1, a factor of 3.0. The committed deck took 87 CPU
+minutes for 288 clocks at tt on a quiet machine, so the deck above should take about 29 there.
+
+The device counts of the macro before and after are given below.
+
+| Part | PSP before | PSP after | rppd before | rppd after |
+|---|---|---|---|---|
+| Switch drivers, each integrator | 80 | 64 | | |
+| Kit cells in the top level | 64 | 48 | | |
+| Trim ladder | 68 | 68 | 40 | 31 |
+| Whole macro | 626 | 578 | 40 | 31 |
+
+The top level lost the two controller-input buffers on the bit lines (the DAC bit lines are
+the controller's inputs) and drives each bit line with an inv_2 from the opposite latch output
+instead of a buf_2. Each integrator's drivers share one NAND between ca(k) and cb(k+1). The ladder
+spans the unused taps 16 to 24 with one rppd.
+
+Options that were tried and not taken are listed below, each against the deck of the last row
+above or the one before it.
+
+| Option | Iterations | Why not taken |
+|---|---|---|
+| Sawtooth clock (fast rise, slow fall) | 9% fewer | ngspice dropped the rise-end breakpoint of some periods, and those edges reached the controller up to 150 ps late |
+| Every clock edge digital | 25% fewer | Icarus reported time reversals at the 60 and 75 ns edges, where outputs move |
+| Digital clock echoed to an analog node by a dac_bridge | 35% more | the bridge ramps caused many rejected points |
+| xtrtol 2 | 10% fewer | outputs moved by up to 0.6 mV against the trtol of 1 that XSPICE sets |
+| xtrtol 4 | 18% fewer | outputs moved by up to 2.3 mV |
+| abstol 1e-10 and vntol 1e-5 | 4% fewer | too little to pay for a looser Newton test |
+| d_cosim output delay of 100 ps | 3% fewer | too little for moving every phase by 90 ps |
+| Step limit of 2 ns | 2% fewer than 1 ns | moved outputs by up to 2.1 mV |
+
+To judge accuracy, every option was compared with a run at reltol 1e-4 over the first five
+conversions, before any bit differs. The accepted deck of the committed options (KLU and the
+merged clock) differs from it by 0.8 to 1.5 mV at the end of integration, and the deck above
+by 0.7 to 1.8 mV, so the changes stay within the error that reltol 1e-3 already carries.
+
+## 4 Runs
+
+The machine was shared with other runs throughout (load average 4 to 8 on 8 cores), which
+raised every CPU time by 2 to 3 times over a quiet machine. The 32-clock pilots and the full runs
+below were made with `signoff sim benches/typical.toml modulator` on commit 97decdf (later
+commits changed only comments and notes), at trim code 8, with the controller's power run
+included. The pilots give no spectrum.
+
+| Corner | Clocks | Deck CPU (min) | Controller CPU (min) | CPU per clock (s) | Points per clock | Power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 32 | 8.98 | 1.34 | 16.2 | 541 | 0.406 |
+| ss_cold | 32 | 9.34 | 1.33 | 16.8 | 549 | 0.216 |
+| ss_hot | 32 | 8.33 | 1.18 | 15.0 | 516 | 0.237 |
+| ff_hot | 32 | 8.94 | 1.43 | 16.1 | 529 | 0.738 |
+| tt | 288 | 76.0 | 1.29 | 15.8 | 536 | 0.406 |
+| ss_cold | 288 | 84.3 | 1.42 | 17.5 | 552 | 0.216 |
+| ss_hot | 288 | 77.9 | 1.49 | 16.1 | 514 | 0.237 |
+| ff_hot | 288 | 79.3 | 1.53 | 16.4 | 523 | 0.738 |
+
+The full runs gave the figures below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db | 62.09 | 38.88 | 56.31 | 62.88 |
+| sir_db | 98.06 | 41.70 | 63.45 | 71.82 |
+| closure | 0 | 0 | 0 | 0 |
+| npd_db | -15.05 | -14.55 | -14.41 | -17.03 |
+| analog_power_mw | 0.260 | 0.104 | 0.123 | 0.543 |
+| ctrl_power_mw | 0.145 | 0.112 | 0.114 | 0.195 |
+
+At ss_cold the in-band noise is 23 dB above that at tt, which fits the first-cut ring
+amplifier's slow settling and reset limit cycle at that corner, and the record only just meets
+the 38 dB row.
+
+The committed deck's pilot at tt had taken about 20 CPU minutes for 32 clocks, and its
+controller's power run 5 minutes of wall time for two conversions. The power run now covers one
+conversion with KLU and a 1 ns step limit, and gave 0.1454 mW in 81 CPU seconds against
+0.1457 mW in 192 for the two-conversion run at tt, one after the other on the same machine.
+
+Two runs that differ only in stop time (8 and 10 conversions) gave the same bits over their
+first 8 conversions, listed below. At tt their waveforms agree exactly over the first 800 ns.
+
+| Corner | Bits (I Q) of conversions 0 to 7 in both runs |
+|---|---|
+| tt | 01 00 01 10 00 11 00 10 |
+| ss_cold | 01 00 01 00 01 01 01 10 |
+
+## 5 What still costs most
+
+The 5 ns slots that start at the seven instants hold 84% of the points of the full run at tt
+(442 of 524 a clock). Each takes 32 to 65 points in its first nanosecond, where the analog clock
+edge, the bridge ramps and the kit buffers switch, and the ring amplifiers' response the rest. About one attempted point in five is rejected, and each point takes about
+four Newton iterations. The ring amplifiers are 248 of the 578 PSP instances. The next steps,
+not taken here, are a controller with inverted outputs so that the top level can enter through
+inverters (20 instances), and xtrtol 2 (10% fewer iterations, 0.6 mV).
