@@ -9,9 +9,6 @@
 * ---------------------------------------------------------------------------
 * The cross-coupled NOR pair lets the pairs connect only once reset has
 * fallen, and reset rise only once the pairs are off, one gate apart.
-* rst must stay as fast as phi. With rst from a chain of two inverters,
-* phi rose 240 ps before rst fell (90 ps with buf_2), and the reset switch
-* took 30% of the first integration's charge.
 xholdn    holdn  hold          vdd vss sg13g2_inv_1
 xconn     conn   holdn  reset  vdd vss sg13g2_nor2_1
 xreset    reset  hold   conn   vdd vss sg13g2_nor2_1
@@ -40,8 +37,12 @@ xcb3      cb3    sel2          vdd vss sg13g2_inv_1
 * ---------------------------------------------------------------------------
 * Sampling and integration phases
 * ---------------------------------------------------------------------------
-xphi      phi    phi_int       vdd vss sg13g2_buf_4
-xphib     phib   phi_int       vdd vss sg13g2_inv_4
+* phi is gated by conn, so the sampling and DAC plates meet the virtual
+* ground only after reset has released it. From separate buffers phi rose
+* 90 to 110 ps before rst fell, and the reset switch took part of the charge.
+xphig     phig   phi_int conn  vdd vss sg13g2_nand2_2
+xphi      phi    phig          vdd vss sg13g2_inv_4
+xphib     phib   phig          vdd vss sg13g2_buf_4
 xstop     stop   samp_top      vdd vss sg13g2_buf_2
 xsbot     sbot   samp_bot      vdd vss sg13g2_buf_4
 xsbotb    sbotb  samp_bot      vdd vss sg13g2_inv_4

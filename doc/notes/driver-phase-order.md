@@ -26,9 +26,12 @@ The reset and phase buffers are back to buf_2 and inv_2 for rst and rstb, and bu
 phi, phib, sbot and sbotb. The saving in cint_drive now comes from the swap enables alone.
 ca(k) and cb(k+1) are one function, so they share a NAND and get an inverter each.
 
-## 4 Open hazard
+## 4 Structural order
 
-The order of rst and phi rests on gate delays, and the lead of phi is already 90 to 110 ps.
-A ring amplifier with more reset switches loads rst more and moves its fall later. Gating phi
-with conn (phi = phi_int and conn) would make the order structural at the cost of a NAND and an
-inverter per integrator. It has not been built or run.
+The order of rst and phi rested on gate delays, and a ring amplifier with more reset switches
+loads rst more and moves its fall later. phi is now gated by conn (a nand2_2 of phi_int and
+conn, then inv_4 for phi and buf_4 for phib), so it rises only after the break-before-make latch
+has released reset, at the cost of one NAND per integrator. In the macro with bench phases
+(benches/macro.py, code 14, the ring amplifier of the first redesign) phi rises 184 to 199 ps
+after rst falls at tt and 316 to 339 ps after it at ss, 1.08 V, -20 C, in int1 and int2 and in
+the first two conversions.
