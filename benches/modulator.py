@@ -17,7 +17,7 @@ FIRST_NS = 32.5
 SAMPLE_NS = 55.0
 READ_NS = 90.0
 # the instants of a conversion at which the controller's outputs move
-ACTIVE_NS = (0, 40, 45, 55, 60, 65, 75)
+ACTIVE_NS = (0, 40, 45, 55, 60, 65)
 OUTPUTS = [f"v(c_{name})" for name in common.CONTROLLER_OUTPUTS]
 SAVED = [*OUTPUTS, "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vsupply)", "i(vrefp)", "i(vrefn)"]
 TONE_HZ = spectrum.TONE_BIN / spectrum.RECORD / PERIOD

@@ -8,7 +8,6 @@ import sys
 # Controller timing, one conversion
 # ---------------------------------------------------------------------------
 PERIOD_NS = 100.0
-SWAP_NS   = 75.0
 STATES    = 4
 
 # high interval of each phase within a conversion (ns)
@@ -74,10 +73,10 @@ def transitions(conversions, first_ns=LEAD_NS, hold_from=None):
             changes[signal].append((start + rise, 1))
             if not held:
                 changes[signal].append((start + fall, 0))
-        if not held:
-            swap = start + SWAP_NS
-            changes[STATE_LINES[n % STATES]].append((swap, 0))
-            changes[STATE_LINES[(n + 1) % STATES]].append((swap, 1))
+        # the state moves as the conversion starts, before the pairs connect
+        if n:
+            changes[STATE_LINES[(n - 1) % STATES]].append((start, 0))
+            changes[STATE_LINES[n % STATES]].append((start, 1))
 
     # state 0 is set before the run
     changes["st0"].insert(0, (0.0, 1))

@@ -147,9 +147,9 @@ reviewed again (section 3).
      - The controller moved its outputs on ten instants per conversion, and each instant cost the
        modulator deck 40 to 85 time points.
      - row
-     - Seven instants: both integrators sample on one samp_top (45 to 55 ns) and one samp_bot
-       (45 to 60 ns), int2's pairs open at 55 ns, the swap state moves at 75 ns
-       (doc/notes/controller-edges.md).
+     - Six instants: both integrators sample on one samp_top (45 to 55 ns) and one samp_bot
+       (45 to 60 ns), int2's pairs open at 55 ns, and the swap state moves as the next conversion
+       starts, two gates before the pairs connect (doc/notes/controller-edges.md).
      - ``benches/ctrl_edges.sp`` lists the edges; the modulator bench's CPU time.
 
 3 Review of the changed architecture

@@ -62,10 +62,11 @@ module ctrl (
   // | cmp_clk   |         45 |         55 | 9 and 10      |
   // | dvalid    |         60 |         65 | 12            |
   //
-  // dout_i and dout_q load at 60 ns (slot 12) and state advances at 75 ns
-  // (slot 15), once both integrators' pairs are open. Outputs move on seven
-  // edges only (0, 40, 45, 55, 60, 65 and 75 ns), because every edge instant
-  // costs the transistor-level run tens of time points. Both integrators
+  // dout_i and dout_q load at 60 ns (slot 12). The state advances on the
+  // edge that starts the next conversion, while every pair is still open:
+  // the drivers connect the pairs two gates after st has settled. Outputs
+  // move on six edges only (0, 40, 45, 55, 60 and 65 ns), because every edge
+  // instant costs the transistor-level run tens of time points. Both integrators
   // sample together and open their top plates before their bottom plates
   // and before int1's reset starts at 65 ns. No output moves on the edges at
   // 35 ns (slot 7) or 95 ns (slot 19). di and dq are taken 15 ns after the
@@ -73,7 +74,6 @@ module ctrl (
   // move again.
 
   localparam logic [4:0] CAPTURE_SLOT = 5'd12;
-  localparam logic [4:0] SWAP_SLOT    = 5'd15;
 
   logic phase_hold1, phase_hold2, phase_int;
   logic phase_samp_top, phase_samp_bot;
@@ -107,10 +107,17 @@ module ctrl (
     end
 
   // swap state
+  // The first conversion keeps the reset state.
+  logic started;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                       started <= 1'b0;
+    else if (run && next_slot == 5'd0) started <= 1'b1;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       state <= 4'b0001;
-    else if (run && next_slot == SWAP_SLOT)
+    else if (run && started && next_slot == 5'd0)
       state <= {state[2:0], state[3]};
 
   // output bits

@@ -53,7 +53,8 @@ def test_held_conversion_keeps_integrating_with_the_same_history():
         assert [change for change in held[signal] if change[0] < start] == before, signal
         after = [change for change in held[signal] if change[0] >= start]
         integrating = signal in ("hold1", "hold2", "phi_int")
-        assert after == ([(start, 1)] if integrating else []), signal
+        swapped = [change for change in plain[signal] if change[0] == start and signal in phases.STATE_LINES]
+        assert after == ([(start, 1)] if integrating else swapped), signal
 
 
 def test_pwl_edges_are_centred_ramps():
@@ -64,9 +65,9 @@ def test_pwl_edges_are_centred_ramps():
 
 
 def test_state_zero_is_set_before_conversion_zero():
-    table = phases.transitions(1)
-    assert table["st0"][0] == (0.0, 1)
-    assert table["st1"] == [(phases.LEAD_NS + phases.SWAP_NS, 1)]
+    table = phases.transitions(2)
+    assert table["st0"] == [(0.0, 1), (phases.LEAD_NS + phases.PERIOD_NS, 0)]
+    assert table["st1"] == [(phases.LEAD_NS + phases.PERIOD_NS, 1)]
 
 
 def test_impossible_requests_fail():

@@ -66,16 +66,15 @@ Every edge falls on the master clock, and t = 0 is the start of integration.
 
 | Time (ns) | Event |
 |---|---|
-| 0 | Reset ends, pairs connect in swap state k, phi_int rises |
+| 0 | The swap state advances to k, then reset ends, pairs connect in state k and phi rises |
 | 40 | phi_int falls |
 | 45 | Comparator strobe (high to 55), both integrators start sampling |
 | 55 | Top plates of both integrators open, int2 pairs open and int2 resets until 100 |
 | 60 | Bottom plates of both integrators open, the bits are registered |
 | 65 | int1 pairs open, int1 resets until 100 |
-| 75 | Swap state advances |
 
 No edge falls in 35 ns to 40 ns or in 95 ns to 100 ns, and the outputs of the controller move
-on seven instants per conversion only (doc/notes/controller-edges.md). Reset and pair connection are made
+on six instants per conversion only (doc/notes/controller-edges.md). Reset and pair connection are made
 complementary by a cross-coupled NOR pair, one gate of break-before-make.
 
 ## 5 Ports
