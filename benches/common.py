@@ -196,7 +196,7 @@ def run(corner, name, lines, minutes=30):
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name} ran past {minutes} minutes") from None
-    CPU_SECONDS[name] = child_cpu() - before
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0) + child_cpu() - before
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0 or FAILURE.search(text):
@@ -209,6 +209,11 @@ def child_cpu():
     """User and system CPU seconds of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def cpu_minutes():
+    """CPU minutes of every simulation this bench has run, for the README's CPU table."""
+    return sum(CPU_SECONDS.values()) / 60
 
 
 def report(figures):

@@ -80,8 +80,12 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="wa
     saved = " ".join(save or SAVED)
     # The step limit is 1 ns. The default (0.5 ns) put two points into every
     # quiet nanosecond, a third of the run once the idle clock edges were gone.
+    # XSPICE cuts trtol to 1 in any deck with a digital device; 3 (the SPICE
+    # default is 7) takes 22% less CPU at tt and moved the integrator outputs
+    # by at most 0.13 mV (int1) and 0.57 mV (int2) over 12 conversions, with
+    # the same bits.
     lines += [f".tran 0.5n {stop:.6g} 0 1n", f".save {saved}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              ".control", "set xtrtol=3", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata {table} {saved}", ".endc"]
     return lines
 
@@ -104,14 +108,24 @@ def check_edges(time, trace, starts, vdd):
                 raise common.SimulationError(f"{name} moved {offset:.2f} ns into a conversion, on a digital clock edge")
 
 
-def controller_power(corner):
-    before = common.child_cpu()
-    done = subprocess.run([sys.executable, str(common.ROOT / "benches/ctrl_power.py")], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(corner.folder)}, timeout=1800)
-    common.CPU_SECONDS["ctrl_power"] = common.child_cpu() - before
-    (corner.folder / "ctrl_power.out").write_text(done.stdout + done.stderr)
-    values = [line.split("=")[1] for line in done.stdout.split("\n") if line.startswith("ctrl_power_mw =")]
-    if done.returncode != 0 or len(values) != 1:
+def start_controller_power(corner):
+    """The controller's transistor power run, started beside the modulator deck, which it does not depend on."""
+    out = open(corner.folder / "ctrl_power.out", "w")
+    return subprocess.Popen([sys.executable, str(common.ROOT / "benches/ctrl_power.py")], stdout=out,
+                            stderr=subprocess.STDOUT, text=True, env=os.environ | {"SIGNOFF_DIR": str(corner.folder)})
+
+
+def controller_power(corner, process):
+    """Wait for the controller's power run and return its power (mW); its CPU is that of the finished process."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except ChildProcessError:
+        raise common.SimulationError("the controller's power run was lost before it was read") from None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    common.CPU_SECONDS["ctrl_power"] = usage.ru_utime + usage.ru_stime
+    text = (corner.folder / "ctrl_power.out").read_text()
+    values = [line.split("=")[1] for line in text.split("\n") if line.startswith("ctrl_power_mw =")]
+    if process.returncode != 0 or len(values) != 1:
         raise common.SimulationError("the controller's power run failed; see ctrl_power.out and ctrl_power.log")
     return float(values[0])
 
@@ -120,7 +134,12 @@ def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
     code = common.FIXED_CODE
-    common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+    control_run = start_controller_power(corner)
+    try:
+        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+    except common.SimulationError:
+        control_run.kill()
+        raise
     time, trace = waveform.read_table(corner.folder / "modulator.txt", SAVED)
     starts = conversion_starts(time, trace["v(c_hold1)"], corner.vdd)
     if len(starts) < clocks or abs(starts[0] - FIRST_NS * 1e-9) > 2e-9:
@@ -138,13 +157,13 @@ def main():
         first, last = starts[1], starts[1] + (clocks - 1) * PERIOD
     supply = waveform.mean_power(time, trace["v(vdd)"], trace["i(vsupply)"], first, last)
     references = sum(waveform.mean_power(time, trace[f"v({name})"], trace[f"i({name})"], first, last) for name in ("vrefp", "vrefn"))
-    control = controller_power(corner)
+    control = controller_power(corner, control_run)
     figures |= {"analog_power_mw": (supply + references) * 1e3, "ctrl_power_mw": control,
                 "power_mw": (supply + references) * 1e3 + control}
 
     # cost of the run, so that every sign-off report carries it
     simulated = time[-1] / PERIOD
-    figures |= {"sim_cpu_min": sum(common.CPU_SECONDS.values()) / 60,
+    figures |= {"sim_cpu_min": common.cpu_minutes(),
                 "deck_cpu_min": common.CPU_SECONDS["modulator"] / 60,
                 "ctrl_cpu_min": common.CPU_SECONDS["ctrl_power"] / 60,
                 "cpu_seconds_per_clock": common.CPU_SECONDS["modulator"] / simulated,

@@ -209,7 +209,7 @@ def main():
     corner = common.corner()
     code = common.FIXED_CODE
     figures = sample_bench(corner, code) if corner.seed else corner_bench(corner, code)
-    common.report(figures | {"code": code})
+    common.report(figures | {"code": code, "sim_cpu_min": common.cpu_minutes()})
 
 
 if __name__ == "__main__":

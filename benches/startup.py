@@ -81,7 +81,8 @@ def main():
         time, columns = simulate(corner, code)
         times[code] = settle_time(time, columns, conversion_starts())
     common.report({"settle_us": max(times.values()), "settle_code0_us": times[0],
-                   f"settle_code{common.FIXED_CODE}_us": times[common.FIXED_CODE], "code": common.FIXED_CODE})
+                   f"settle_code{common.FIXED_CODE}_us": times[common.FIXED_CODE], "code": common.FIXED_CODE,
+                   "sim_cpu_min": common.cpu_minutes()})
 
 
 if __name__ == "__main__":

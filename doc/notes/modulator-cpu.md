@@ -137,7 +137,7 @@ first 8 conversions, listed below. At tt their waveforms agree exactly over the 
 | tt | 01 00 01 10 00 11 00 10 |
 | ss_cold | 01 00 01 00 01 01 01 10 |
 
-## 5 What still costs most
+## 5 What cost most before the last changes
 
 The 5 ns slots that start at the seven instants hold 84% of the points of the full run at tt
 (442 of 524 a clock). Each takes 32 to 65 points in its first nanosecond, where the analog clock
@@ -145,3 +145,30 @@ edge, the bridge ramps and the kit buffers switch, and the ring amplifiers' resp
 four Newton iterations. The ring amplifiers are 248 of the 578 PSP instances. The next steps,
 not taken here, are a controller with inverted outputs so that the top level can enter through
 inverters (20 instances), and xtrtol 2 (10% fewer iterations, 0.6 mV).
+
+## 6 Changes for a CI run under 90 minutes
+
+The CI run of commit 9cc4615 met every modulator row at every corner but took 97 minutes
+(5842 s, of which 5742 s in the specification check), against the 90 that the plan allows.
+sign-off runs the benches of the rows in the order of the specification, on one core each, so
+the four modulator runs start only after the settle corners, the 20 yield samples and the
+start-up corners, about a quarter of an hour in, and the longest of them then sets the end.
+
+Three changes followed, each measured on the same 12-clock deck at tt (ngspice 45, one thread,
+five runs side by side):
+
+| Deck | CPU (s) | Points | Iterations | Integrator outputs against the first row |
+|---|---|---|---|---|
+| Six instants, trtol 1 as XSPICE sets it | 228 | 8654 | 29349 | |
+| abstol 1e-10, vntol 1e-5 | 225 | 8643 | 28044 | not taken, 1.5% |
+| reltol 2e-3 | 196 | 7230 | 24596 | not taken: looser than the SPICE default |
+| xtrtol 2 | 200 | 7229 | 24889 | at most 0.08 mV in int1, 0.25 mV in int2 |
+| xtrtol 3 | 177 | 6481 | 22470 | at most 0.13 mV in int1, 0.57 mV in int2 |
+
+The outputs were compared at 39.5 ns (end of integration) and 54.5 ns (end of int2's hold) of
+each of the 12 conversions, and every run gave the same bits (I 000101011101, Q 101001000000).
+The deck now sets xtrtol to 3, still below the SPICE default of 7, for 22% less CPU. The
+controller's power run, which does not depend on the modulator deck, now runs beside it instead
+of after it, which takes its 1.3 to 1.6 CPU minutes off the end of each corner. The settle and
+start-up benches print their own sim_cpu_min, so that the README's CPU table covers every
+command bench.

@@ -140,13 +140,20 @@ Every case is settled within 2 us. What sets the time is the output common mode,
 over many conversions, and with it the charge that each reset puts on vocm. With 400 fF of
 decoupling per amplifier the tt case had not settled at 2 us (see the note on the reset).
 
-## 7 Rows still open
+## 7 The rows and the hold phase
 
-The settling and ringing rows miss at the slow and fast corners in the conversions that start
-from a pair written in hold, int2 worst. The cause and the attempts are in the note on hold.
-int1's 360 mV step at ss, 1.08 V, 85 C settles in 38.5 ns; its 300 mV step settles in 31.9 ns.
-The low-voltage yield row was not run: the nominal ss, 1.08 V die already misses, so no
-mismatch sample can be expected to pass, and there is no margin left for it.
+The CI run of commit 9cc4615 met the settling, ringing, reset-ringing and start-up rows at all
+four locked corners at code 14, with the settle bench of the project (benches/settle.py). The
+two benches judge different things. The settle bench holds only the measured integration four
+times longer, so its final is the value that the same conversion settles to from the same
+history, hold included, as the settling row asks. The step deck above compares every conversion
+with a companion run in which every phase, hold included, lasts four times longer, so a value
+that hold carries into the next conversion counts against the step there. Its misses are the
+error of the value held when a pair opens (2 to 13 mV in int2 at ss, 1.08 V, -20 C), not a
+step that fails to settle. That error is not a row of the specification; it stays open as the
+project's own item ringamp_hold in signoff/pending, with the attempts in the note on hold.
+The 360 mV step of int1 at ss, 1.08 V, 85 C settles in 38.5 ns in the step deck; the settle
+bench's own peak steps are printed as settle_360mv_int1_ns and settle_360mv_int2_ns.
 
 ## 8 Step deck
 
