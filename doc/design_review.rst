@@ -157,8 +157,11 @@ reviewed again (section 3).
 
 After the first landing the plan was updated (virtual grounds and outputs at vocm, the DAC on
 its own capacitors, the measured CPU time of the whole-modulator run) and reviewed again by one
-reviewer who had no part in it, with the settle waveforms at tt and the netlists. Each finding is
-a case that fails, with the fix taken and the test or run that covers it.
+reviewer who had no part in it, with the settle waveforms at tt and the netlists. This is the
+independent review of the change A1, which the pending list carried until then. Each finding is
+a case that fails, with the fix taken and the test or run that covers it. The settle figures
+named below are printed for int1 and int2 apart (suffixes ``_int1`` and ``_int2``) and as the
+worse of the two.
 
 .. list-table::
    :header-rows: 1
@@ -178,22 +181,33 @@ a case that fails, with the fix taken and the test or run that covers it.
      - Settling is characterised at 100, 200, 300 and 360 mV, the 360 mV step at ss, 1.08 V, at
        -20 C and 85 C. The outputs start from vocm, and the output common mode must be within
        20 mV of vocm at 35 ns.
-     - The settle bench's step, common-mode and output-range figures at every corner.
+     - ``settle.settle_100mv_ns``, ``settle_200mv_ns``, ``settle_300mv_ns``,
+       ``settle_360mv_ns``, ``cm_error_mv``, ``out_low_mv`` and ``out_high_mv`` at every corner
+       (printed, not yet rows of their own). The outputs stay inside the switches' range at every
+       corner (design note "Range of the pair switches"). int1's common mode is within 6.3 mV;
+       int2's misses at tt (23.9 mV) and ff, 1.32 V, 85 C (43.4 mV) and stands in
+       ``signoff/pending`` as int2_common_mode (design note "Common mode of int2").
    * - R14
      - With its own DAC capacitor int1's feedback factor is about 0.52, int2's about 0.45 at half
        the load, and reset runs at unity feedback, so one trim code gave int2 or reset the fastest
        loop.
      - row
-     - gm sized for the real feedback factor. int2's ring amplifier is a scaled copy that keeps
-       beta times gm over load equal to int1's, and the reset loop is no faster.
-     - Settling, ringing and reset rows, printed for int1 and int2 apart and as the worse.
+     - gm and the dead-zone gate sized for int1's real feedback factor (0.44 with the input
+       capacitor's divider). Reset auto-zeroes the first inverter alone, so no reset loop is
+       faster. int2 keeps the same amplifier; the planned scaled copy is not built yet.
+       Equalising beta times gm over load by loading int2's outputs was tried (attempts 1, 2
+       and 6 in the design note "Ring amplifier in hold") and not kept, and int2 meets the
+       integrator rows without it.
+     - ``settle.settle_ns``, ``ring_mv`` and ``reset_ring_mv`` (rows settling, ringing and
+       reset_ringing) at every corner. The hold phase, a faster loop still, is the open item
+       ringamp_hold.
    * - R15
      - Every bench carried the 200 MHz clock and the co-simulated controller, and 36 trims of up
        to 8 codes each would take about 10 CPU hours.
      - row
      - Only the modulator run carries the controller. The other benches drive the phases from
        the bench through the same kit buffers. Every bench has a CPU budget.
-     - The README's CPU table from the sign-off report; the CI time.
+     - The README's CPU table from the run folders of the CI run it names, and that run's time.
    * - R16
      - A trim search that scores unusable codes as infinite walks into the ringing plateau.
      - row
@@ -222,7 +236,8 @@ a case that fails, with the fix taken and the test or run that covers it.
        -20 C, and parked the outputs at the trip point.
      - blocks
      - The reset never closes the three-stage loop, and integration starts from vocm.
-     - ``reset_ring_mv`` and ``startup`` at every corner, and the ring amplifier's note.
+     - ``settle.reset_ring_mv`` and ``startup.settle_us`` at every corner, the step deck at ten
+       crossed corners (design note "Crossed corners").
    * - R21
      - The modulator deck's operating point failed, left the latches at their balance point and
        did not start at ss, 1.08 V, -20 C.

@@ -53,12 +53,18 @@ The capacitors are built from 50 fF cap_cmim units, as listed below.
 | Integrating, pairs A and B | 600 fF (12 units) | 200 fF (4 units) |
 
 Each ring amplifier half is a diode-loaded first inverter, a second inverter whose drains are
-split by the dead-zone transmission gate (gates vtgn and vtgp), and a small output inverter. A
-100 fF input capacitor stores the trip point during reset, when the port is tied to vocm and
-the output to the first gate. A switched-capacitor common-mode feedback senses both outputs
-against vocm and feeds the first gates through 20 fF. The comparator is a PMOS-input StrongARM
-with an SR latch. The trim ladder is 40 rppd segments, with vtgn = vdd (25 + code)/40 and
-vtgp = vdd (15 - code)/40, so code 0 is the widest dead zone.
+split by the dead-zone transmission gate (gates vtgn and vtgp), and a small output inverter
+whose split gates take the two drains. A 100 fF input capacitor stores the first inverter's trip
+point during reset. Reset never closes the three-inverter loop: it ties the first inverter's
+input to its own output (a one-stage loop that cannot cycle), cuts the output stage off at its
+shared header and footer, and holds each output on vocm with a switch, so every integration
+starts from vocm. A switched-capacitor common-mode feedback senses both outputs through 50 fF
+against vocm and feeds the first gates through 20 fF. Each amplifier carries 600 fF of MIM on
+its vocm line. int1 and int2 use the same amplifier on the same trim code. The comparator is a
+PMOS-input StrongARM with an SR latch. The trim ladder spans vdd in 40 units of rppd, with the
+unused taps 16 to 24 in one body (31 segments), and gives vtgn = vdd (25 + code)/40,
+vtgp = vdd (15 - code)/40 and vocm = 0.225 vdd, so code 0 is the widest dead zone. Until the
+trim search is built every bench runs at code 14.
 
 ## 4 Timing
 
@@ -96,9 +102,15 @@ starts on the third rising clock edge after rst_n rises.
 
 ## 6 Performance
 
-The figures are in the results table of the README, made by the sign-off run named there. The
-rows that are not met yet, and the parts not built yet, are listed in signoff/pending. The
-first-cut ring amplifier settles in 21.1 ns at tt in that run and misses the settling row at the
-slow and fast corners. The sign and rotation of every pair mode and DAC plate come out right at
-all four corners in the swap deck (doc/notes/swap-accuracy.md, signoff sim of that bench). The
-288-clock modulator run has not been made, and the 32-clock pilot at tt (make pilot) drew 0.42 mW.
+The figures are in the results table of the README, made by the sign-off run named there, and
+the rows not met yet, with the parts not built yet, are listed in signoff/pending. All figures
+come from transistor-level schematics with estimated wire loads, at trim code 14; nothing is
+extracted from a layout yet.
+
+The blocks were also run at crossings of the specified ranges outside CI (design note "Crossed
+corners"): the comparator, the trim ladder and the swap deck meet their figures at every
+crossing tried. In hold (40 to 55 or 65 ns) the ring amplifier's loop is about four times
+faster than in integration, and the value int2 holds when its pair opens differs from a run
+with every phase four times longer by up to 13 mV at ss, 1.08 V, -20 C. No row of the
+specification reads that error, the modulator rows are met with it, and it stays open as
+ringamp_hold in signoff/pending (design note "Ring amplifier in hold").

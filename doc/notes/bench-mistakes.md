@@ -59,3 +59,22 @@ failure still stops the bench.
 
 The first repeat printed the ngspice failure text on stderr, and `signoff sim` voided the run
 although its figures were complete. The repeat is now named without that text.
+
+## Sign-off runs that did more than they were asked
+
+Two runs made while working cost far more than meant. `signoff run --only faults` first runs
+the whole clean specification, every bench at every corner with the 20 yield samples, so that
+it can show that the planted fault turns a passing row into a failing one; it was stopped once
+the faulted swap decks had printed (1031, 819, 815 and 921 mV at the four corners against the
+20 mV row). `signoff sim ... settle --corner X` also runs the yield row's 20 mismatch samples at
+X, since the row's corner list is replaced by X; `--samples 0` leaves them out. Twenty samples
+at once on a machine already running four modulator decks raised its load to 35, which stretched
+those decks' wall time but not their CPU time, the figure that the notes quote.
+
+## A CI run over its time
+
+The CI run of commit 9cc4615 met every modulator row but took 97 minutes against the 90 that
+the plan allows. Sign-off starts the runs in the order of the specification's rows, so the four
+modulator runs, the longest, started only after the settle corners, the yield samples and the
+start-up corners. The modulator deck was made 22% cheaper and its controller power run moved
+beside it (design note "CPU time of the modulator run", section 6).

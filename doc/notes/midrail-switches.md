@@ -23,7 +23,8 @@ A 600 fF pair behind a 100 kohm switch has a 60 ns time constant against a 35 ns
 - The virtual ground is vss. During reset the amplifier input is tied to vss, and the top plates
   sample on vss, so every switch there is an NMOS with the full supply on its gate.
 - The amplifier outputs sit at vocm, about vdd/6 from a tap of the trim ladder, and the pair
-  switches on the output plates are NMOS only. A single-ended output must stay below about 0.45 V.
+  switches on the output plates are NMOS only. A single-ended output must stay below about 0.45 V
+  at tt (the range at each corner is worked out in the design note "Range of the pair switches").
 - The input capacitors' bottom plates are shorted in pairs during integration, and the DAC has its
   own capacitors whose bottom plates are shorted while sampling (they meet at vcm by charge
   sharing). No reference at mid-rail is switched, and the common mode of the input (int1 at vcm,

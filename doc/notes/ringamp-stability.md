@@ -17,7 +17,12 @@ with a lower source resistance than the ladder's 10 kohm would save most of it.
 
 The amplifier has 31 MOS devices (14 per half, a shared output-stage header and footer, and the
 cmx reset switch), 7 MIM capacitors and 5 wire loads. int1 and int2 use the same amplifier,
-with no parameter.
+with no parameter. The plan asks for int2's amplifier as a scaled copy (0.55 to 0.6 of the
+widths) that keeps beta times gm over load equal to int1's. That copy is not built yet: a
+first attempt at it was stopped unfinished, with no figure. Equalising the ratio by loading
+int2's outputs instead (attempts 1, 2 and 6 in the note on hold) slowed int2's steps at 85 C
+without curing its hold, and was not kept. int2 on the same amplifier meets the
+settling, ringing and reset rows at the four locked corners (CI run of commit 9cc4615).
 
 ## 2 Trim code
 
