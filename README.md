@@ -60,6 +60,16 @@ The table below was made by `signoff run signoff/tolmer_iq.toml, run by .ci/run 
 
 <!-- end of results -->
 
+### Spectrum at tt
+
+![Spectrum of the 256 analysed clocks at tt](doc/spectrum_tt.png)
+
+The 256-point spectrum of the complex output at tt, bins 62 to 66 (the band) shaded and the tone
+at bin 65 in red, drawn by `doc/spectrum.py` from the bits of the 288-clock run of `make corners`
+on commit d7d48ef (the circuits and the modulator bench of the run named above). That run read
+SNDR 64.0 dB and signal-to-image 73.4 dB at tt; the figures of the table come from the sign-off
+run itself.
+
 ## CPU time
 
 Every command bench prints the CPU minutes of its own simulations, and the table below gives
