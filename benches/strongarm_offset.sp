@@ -2,12 +2,12 @@
 * ---------------------------------------------------------------------------
 * strongarm_offset.sp    StrongARM decision, kickback, offset and power bench
 * ---------------------------------------------------------------------------
-* Run as "ngspice -b strongarm_offset.sp <corner header>" from a folder that
-* holds the PSP .spiceinit. The header comes second so the first line stays
-* the title, and ngspice then resolves relative includes from the header's
-* folder, which is why the netlist path is absolute.
+* Run as "ngspice -b <corner header> <project>/benches/strongarm_offset.sp"
+* from a folder that holds the PSP .spiceinit. The header comes first, so
+* that ngspice resolves the circuit's relative include from this deck's own
+* folder.
 
-.include /work/main/circuits/strongarm.spice
+.include ../circuits/strongarm.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .option method=gear reltol=1e-4

@@ -71,7 +71,7 @@ the part stands in ``signoff/pending``.
      - The modulator ran at a fixed code while the model used the trimmed one.
      - row
      - One trim routine in every corner bench, printing ``code``.
-     - Until the trim search lands, every bench uses code 8 and prints it (pending).
+     - Until the trim search lands, every bench uses code 14 and prints it (pending).
    * - R8
      - A bottom-plate edge at 85 ns fell in int1's reset window.
      - row

@@ -72,8 +72,8 @@ ff, 1.32 V, 85 C, as the amplifier's note warned for hold.
 Attempt 5 met the 20 mV at every corner, and the rest of its checks were run as well: the swap
 deck gave 2.1 to 5.9 mV, the yield samples 18 of 20 (the same two miss), settling 8.4 to 23.9 ns,
 ringing at most 0.11 mV and reset movement 0.21 to 0.38 mV. But the start-up bench then read
-2.02 us at tt and code 14 (0.92 to 1.32 us at the other corners), one conversion over the 2 us
-row: the larger reset movement at tt (0.38 mV against 0.22 mV) takes longer to fall under the
+2.02 us at tt and code 14 (1.02 us before the change; 0.92 to 1.32 us at the other corners), one
+conversion over the 2 us row: the larger reset movement at tt (0.38 mV against 0.22 mV) takes longer to fall under the
 bench's 0.5 mV criterion after the supply ramp. So no attempt is kept, and the circuits are as
 at commit 9cc4615.
 

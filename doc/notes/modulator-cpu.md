@@ -172,3 +172,12 @@ controller's power run, which does not depend on the modulator deck, now runs be
 of after it, which takes its 1.3 to 1.6 CPU minutes off the end of each corner. The settle and
 start-up benches print their own sim_cpu_min, so that the README's CPU table covers every
 command bench.
+
+With these changes the CI run of commit f361f6c (`.ci/run` on a fresh clone) took 74 minutes
+(4450 s). Its four modulator decks took 56.1 to 63.1 CPU minutes at 401 to 420 points per
+clock, the controller's power runs 1.36 to 1.41 beside them, and the figures held: SNDR 53.1 to
+64.0 dB and closure 0 at every corner, with the same bits at tt as `make corners` on commit
+d7d48ef. The deck is still over the plan's 45 CPU minutes a corner (cpu_budgets in
+signoff/pending). Section 5 found most points in the first nanosecond after each instant, on
+the deck before these changes; the split was not measured again, and the next steps are those of
+section 5.

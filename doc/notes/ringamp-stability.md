@@ -160,7 +160,21 @@ project's own item ringamp_hold in signoff/pending, with the attempts in the not
 The 360 mV step of int1 at ss, 1.08 V, 85 C settles in 38.5 ns in the step deck; the settle
 bench's own peak steps are printed as settle_360mv_int1_ns and settle_360mv_int2_ns.
 
-## 8 Step deck
+## 8 Change-over
+
+The settle bench prints the change-over excursion (changeover_mv, review finding R3): how far
+each output leaves the span between its levels before and after its pairs open. In the CI run
+of commit f361f6c it read 94 to 145 mV for int1 and 171 to 278 mV for int2 over the four
+corners, against 50 to 87 mV with the first-cut amplifier. At tt int2's low output went from
+82 mV to -139 mV within 0.4 ns of the pairs opening and reached vocm within 5 ns. An output
+below ground is a capacitive kick, not an amplifier driving to a rail, which points to the pair
+switches' charge landing on an output that has just lost its pair, in the one gate delay before
+reset holds it; that reading has not been tested by a run of its own. It is not the sustained
+railing that R3 found, and no row reads it. If the reading holds, the same charge also reaches
+the pair that opens, and is part of the hold error (note on hold) and of int2's common mode
+(note "Common mode of int2").
+
+## 9 Step deck
 
 benches/ringamp_step.sp holds int1 and int2 as cint1 and cint2, int2 on int1's outputs and the
 two comparators on int2, with the controller's phases from sources with 50 ps edges through the
