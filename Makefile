@@ -54,7 +54,13 @@ pilot: build
 corners: build
 	signoff sim $(LONG) modulator
 
-layout mc trim:
+trim: build
+	signoff sim $(LONG) trim
+
+mc: build
+	signoff sim $(CONFIG) settle --corner ss_cold --samples 20
+
+layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

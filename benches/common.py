@@ -14,7 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 LEVELS = ["circuits/cint_drive.spice", "circuits/cint1.spice", "circuits/cint2.spice", "circuits/qbpdsm.spice"]
-FIXED_CODE = 14
 # vocm is tap 9 of the 40-segment trim ladder
 VOCM = 0.225
 
@@ -225,8 +224,9 @@ def report(figures):
 def entry(main, name):
     """Run a bench; a failed simulation or a bad record exits non-zero with its reason on stderr."""
     from measure import spectrum, waveform
+    from model import residue
     try:
         main()
-    except (SimulationError, waveform.WaveformError, spectrum.RecordError) as error:
+    except (SimulationError, waveform.WaveformError, spectrum.RecordError, residue.ResidueError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

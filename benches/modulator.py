@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 import common
+import trim
 from measure import spectrum, waveform
 
 PERIOD = 100e-9
@@ -133,11 +134,12 @@ def controller_power(corner, process):
 def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
-    code = common.FIXED_CODE
     control_run = start_controller_power(corner)
     try:
+        found = trim.trim(corner)
+        code = found.code
         common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
-    except common.SimulationError:
+    except BaseException:
         control_run.kill()
         raise
     time, trace = waveform.read_table(corner.folder / "modulator.txt", SAVED)
@@ -148,7 +150,7 @@ def main():
     bits_i = [round(waveform.value_at(time, trace["v(c_dout_i)"], start + READ_NS * 1e-9) / corner.vdd) for start in starts[:clocks]]
     bits_q = [round(waveform.value_at(time, trace["v(c_dout_q)"], start + READ_NS * 1e-9) / corner.vdd) for start in starts[:clocks]]
     (corner.folder / "bits.txt").write_text("".join(f"{i} {q}\n" for i, q in zip(bits_i, bits_q)))
-    figures = {"code": code}
+    figures = found.figures()
     if clocks >= spectrum.DISCARD + spectrum.RECORD:
         record = spectrum.complex_output(bits_i, bits_q)[spectrum.DISCARD:spectrum.DISCARD + spectrum.RECORD]
         figures |= spectrum.short_record_figures(record)

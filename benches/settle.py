@@ -7,6 +7,7 @@ import common
 import macro
 import phases
 import steps
+import trim
 from measure import settling, waveform
 
 TOLERANCE       = 1e-3
@@ -171,6 +172,7 @@ def reference_figures(corner, temp, code):
 # Bench
 # ---------------------------------------------------------------------------
 def corner_bench(corner, code):
+    """Every row's figure at the corner's temperature, at the code trimmed at 27 C."""
     chosen, table = reference_figures(corner, corner.temp, code)
     for name, (value, where) in chosen.items():
         if "_int" not in name:
@@ -207,9 +209,9 @@ def yield_pass(settle_times):
 
 def main():
     corner = common.corner()
-    code = common.FIXED_CODE
-    figures = sample_bench(corner, code) if corner.seed else corner_bench(corner, code)
-    common.report(figures | {"code": code, "sim_cpu_min": common.cpu_minutes()})
+    found = trim.trim(corner)
+    figures = sample_bench(corner, found.code) if corner.seed else corner_bench(corner, found.code)
+    common.report(figures | found.figures() | {"sim_cpu_min": common.cpu_minutes()})
 
 
 if __name__ == "__main__":

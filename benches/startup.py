@@ -6,6 +6,7 @@ import sys
 import common
 import macro
 import phases
+import trim
 from measure import waveform
 
 RAMP_NS    = 200.0
@@ -76,13 +77,13 @@ def settle_time(time, columns, starts):
 
 def main():
     corner = common.corner()
+    found = trim.trim(corner)
     times = {}
-    for code in dict.fromkeys((0, common.FIXED_CODE)):
+    for code in dict.fromkeys((0, found.code)):
         time, columns = simulate(corner, code)
         times[code] = settle_time(time, columns, conversion_starts())
-    common.report({"settle_us": max(times.values()), "settle_code0_us": times[0],
-                   f"settle_code{common.FIXED_CODE}_us": times[common.FIXED_CODE], "code": common.FIXED_CODE,
-                   "sim_cpu_min": common.cpu_minutes()})
+    common.report({"settle_us": max(times.values()), "settle_code0_us": times[0], "settle_trimmed_us": times[found.code]}
+                  | found.figures() | {"sim_cpu_min": common.cpu_minutes()})
 
 
 if __name__ == "__main__":

@@ -49,8 +49,13 @@ the part stands in ``signoff/pending``.
    * - R4
      - A residue taken at one instant picked a ringing code (14) on a non-unimodal curve.
      - blocks
-     - Residue as the worse of int1 and int2 of the last 5 ns of integration plus reset movement.
-     - Trim search and its tests are not built yet (pending).
+     - Since S1 the residue is dout's in-band noise plus distortion, predicted by the model. A
+       code that moves back by more than 0.5 mV in the last 5 ns of integration, or moves more
+       than 0.5 mV in the last 5 ns of reset, in int1 or int2 and for either sign of step, is
+       unusable.
+     - ``tests/test_trim.py``: the review's uneven ringing curve (``ringing_uneven``) and the
+       pullback figure, which reads ringing but not a closing tail. Every corner bench prints the
+       residue of its code (``residue_db``) and the curve it visited on stderr.
    * - R5
      - int2's stability was shown nowhere, at about twice int1's loop bandwidth.
      - row
@@ -64,14 +69,19 @@ the part stands in ``signoff/pending``.
      - Each sample is stepped at -20 C and 85 C in one run and ``yield_pass`` is 1 only if both
        settle. Every run prints finite figures, and a trace that never enters the band reads the
        phase length.
-     - ``settle.yield_pass`` over 20 samples at ss_cold. ``tests/test_waveform.py`` covers the
-       phase-length rule and both orders of the worst pick. The trim of each sample at 27 C is
-       pending with the trim search.
+     - ``settle.yield_pass`` over 20 samples at ss_cold, each trimmed at 27 C by the same bench
+       run (``benches/trim.py``) before its steps at -20 C and 85 C. ``tests/test_waveform.py``
+       covers the phase-length rule and both orders of the worst pick. ``make mc`` runs the 20
+       samples.
    * - R7
      - The modulator ran at a fixed code while the model used the trimmed one.
      - row
      - One trim routine in every corner bench, printing ``code``.
-     - Until the trim search lands, every bench uses code 14 and prints it (pending).
+     - ``settle``, ``startup`` and ``modulator`` run ``trim.trim`` at their corner's process and
+       supply at 27 C and print ``code``, ``knee_code`` and the residue at code 0
+       (``residue_untrimmed_db``). Start-up runs at code 0 and at the trimmed code. The model
+       bench, which must take the same code, is pending. The swap deck runs at code 14, since a
+       plate's polarity does not depend on the code.
    * - R8
      - A bottom-plate edge at 85 ns fell in int1's reset window.
      - row
@@ -105,10 +115,13 @@ the part stands in ``signoff/pending``.
      - The trim residue reads internal nodes that no pin of a finished die brings out, so
        production could not run the search.
      - blocks
-     - Not fixed yet. The trim search must take a residue that is measurable from the pins (a test
-       mode that brings it out, or a figure computed from dout), and every trimming bench must use
-       that residue.
-     - Pending with the trim search.
+     - r(c) is the in-band noise plus distortion of dout against the tester's -6 dBFS tone, with
+       the integration ending at 35 ns. In simulation the model predicts it from the die's settle
+       runs at 27 C. The code is taken two codes above the search's knee, because the residue is
+       flat where the integrators still miss the settling row at 85 C (design note "Trim
+       residue").
+     - ``benches/trim.py`` in every corner bench; ``make trim`` on the nominal die at each corner;
+       ``tests/test_trim.py`` for the search and the margin.
    * - S2
      - "Final" was undefined, so a 20 ns tail that is 4 mV off at 35 ns could pass against the
        value at 40 ns.
@@ -120,9 +133,9 @@ the part stands in ``signoff/pending``.
 2 Changes made after the review
 ===============================
 
-The circuit showed one fault of the plan that the review did not find, and the simulation cost
-of the whole modulator asked for a second change. The first moved the architecture and was
-reviewed again (section 3).
+The circuit showed two faults of the plan that the review did not find, and the simulation cost
+of the whole modulator asked for a further change. The first moved the architecture and was
+reviewed again (section 3). The trim's change, A3, has not been reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +164,17 @@ reviewed again (section 3).
        (45 to 60 ns), int2's pairs open at 55 ns, and the swap state moves as the next conversion
        starts, two gates before the pairs connect (doc/notes/controller-edges.md).
      - ``benches/ctrl_edges.sp`` lists the edges; the modulator bench's CPU time.
+   * - A3
+     - The trim search stops at the lowest code where dout's residue stops falling (code 12 at
+       ss, 1.08 V, 11 at ff, 1.32 V), and those codes take 37.7 ns, or never settle, at 85 C.
+       Read from one step a path, mismatch offsets of up to 21 mV looked like distortion and
+       sent the search as low as code 1.
+     - row
+     - The residue is read at 35 ns of integration, the code is taken two codes above the knee
+       within the usable codes, and every code runs with steps of both signs so that offsets
+       drop out (design note "Trim residue"). This change has not been reviewed.
+     - ``tests/test_trim.py`` (margin cases); ``settle.code``, ``knee_code`` and
+       ``settle.yield_pass`` over the 20 samples.
 
 3 Review of the changed architecture
 ====================================
@@ -212,7 +236,8 @@ worse of the two.
      - A trim search that scores unusable codes as infinite walks into the ringing plateau.
      - row
      - Unusable codes get a finite, ordered score, one code of guard, and ties go lower.
-     - Pending with the trim search.
+     - ``tests/test_trim.py``: the ringing plateau stops below the first unusable code, and the
+       speed margin never enters it.
    * - R17
      - The 256-point rows pass only with a closed record, so each corner is one draw, and the
        agreement row compared two independent records.

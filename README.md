@@ -155,8 +155,12 @@ Two commands do all the set-up.
 | `make test` | Builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make pilot` runs the modulator for 32 clocks at tt, and `make corners` runs it at every corner.
-These three exit 1 while the agreement row has no value (see the CPU section). `make layout`,
-`make mc` and `make trim` belong to parts that are not built yet and fail with that message.
+These three exit 1 while the agreement row has no value (see the CPU section). `make trim` runs
+the production trim on the nominal die at each corner's process and supply at 27 C and prints the
+code, the knee of the residue curve and every residue it visited. `make mc` runs the settle bench
+at ss, 1.08 V on the nominal die and on the 20 fixed-seed mismatch samples, each trimmed at 27 C
+and stepped at -20 C and 85 C, and prints every sample's figures, failures included. `make layout`
+belongs to a part that is not built yet and fails with that message.
 
 ## Files
 
@@ -165,7 +169,7 @@ These three exit 1 while the agreement row has no value (see the CPU section). `
 | circuits/ | One SPICE subcircuit per block, and the levels above them |
 | rtl/ | The controller and its co-simulation wrapper |
 | benches/ | ngspice decks and the Python bench commands |
-| model/ | The loop model |
+| model/ | The loop model, and the first model that predicts the trim's residue from settle runs |
 | measure/ | Waveform, settling and spectrum measurements of the benches |
 | flow/ | Synthesis of the controller to kit cells |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

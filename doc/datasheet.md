@@ -63,8 +63,8 @@ against vocm and feeds the first gates through 20 fF. Each amplifier carries 600
 its vocm line. int1 and int2 use the same amplifier on the same trim code. The comparator is a
 PMOS-input StrongARM with an SR latch. The trim ladder spans vdd in 40 units of rppd, with the
 unused taps 16 to 24 in one body (31 segments), and gives vtgn = vdd (25 + code)/40,
-vtgp = vdd (15 - code)/40 and vocm = 0.225 vdd, so code 0 is the widest dead zone. Until the
-trim search is built every bench runs at code 14.
+vtgp = vdd (15 - code)/40 and vocm = 0.225 vdd, so code 0 is the widest dead zone. The code is
+set per die by the production trim (section 7).
 
 ## 4 Timing
 
@@ -104,8 +104,8 @@ starts on the third rising clock edge after rst_n rises.
 
 The figures are in the results table of the README, made by the sign-off run named there, and
 the rows not met yet, with the parts not built yet, are listed in signoff/pending. All figures
-come from transistor-level schematics with estimated wire loads, at trim code 14; nothing is
-extracted from a layout yet.
+come from transistor-level schematics with estimated wire loads, at the code that each bench's
+own trim chose; nothing is extracted from a layout yet.
 
 The CI run of commit f361f6c (`.ci/run` on a fresh clone, verdict OPEN) gave, per locked
 corner (tt at 1.2 V and 27 C; ss with wcs passives at 1.08 V, -20 C and 85 C; ff with bcs
@@ -135,3 +135,21 @@ faster than in integration, and the value int2 holds when its pair opens differs
 with every phase four times longer by up to 13 mV at ss, 1.08 V, -20 C. No row of the
 specification reads that error, the modulator rows are met with it, and it stays open as
 ringamp_hold in signoff/pending (design note "Ring amplifier in hold").
+
+## 7 Production trim
+
+The dead-zone code is chosen per die at 27 C and the die's supply, and held over temperature. The
+tester applies the -6 dBFS complex tone with the controller clock 8/7 faster than in use, so that
+each integration ends at 35 ns, and reads the in-band noise plus distortion of dout against the
+tone for each code it visits. A binary search on the sign of the difference between adjacent
+codes finds the knee of that curve. Differences within the scatter between two tone phases are
+ties and go to the lower code, and a code that rings, or whose next code up rings, scores above
+every usable code. The code programmed is two codes above the knee, or the highest usable code
+below that. The residue stops improving before the integrators settle to 1 mV at 85 C, and the
+two codes of margin cover that (design note "Trim residue").
+
+In simulation the residue of each code is predicted by the model in model/residue.py from two
+transistor runs of the die at that code (steps of both signs, so that offsets drop out), and
+every corner bench runs the trim afresh before its own runs. `make trim` prints the curve that
+the search visited at each corner.
+

@@ -80,13 +80,15 @@ yield_pass = 1 only if both settle within 35 ns. The header at the other tempera
 from signoff's only in its .temp line. The settle deck of sample 1 at ss_cold, cut before its
 .tran and given `show ... : delvto factuo`, printed the same draws at -20 C and at 85 C for the
 four devices read (ring-amplifier and comparator input devices of int1, int2 and the I
-comparator), and other draws with seed 2, so one header and seed redraw one die.
+comparator), and other draws with seed 2, so one header and seed redraw one die. The trim's
+settle deck, run twice in separate folders with one mismatch header, wrote identical tables
+(design note "Trim residue", section 5).
 
 ## 4 Start-up bench
 
 The start-up bench ramps the supply, the references and the trim pins from 0 over 200 ns with
 every node at 0, holds the phases low for 20 ns more, then runs 20 conversions, at code 0 and at
-the fixed code. The record ends 2.02 us after the ramp, so a macro that never settles reads a
+the code that its own trim chose. The record ends 2.02 us after the ramp, so a macro that never settles reads a
 time beyond the 2 us row. settle_us is the time from the end of the ramp to the first conversion
 after which every bias line (vtgn, vtgp, vocm) stays within 1 mV of its value at the same phase
 of the last conversion and no ring-amplifier output moves more than 0.5 mV in the last 5 ns of
