@@ -107,26 +107,28 @@ the rows not met yet, with the parts not built yet, are listed in signoff/pendin
 come from transistor-level schematics with estimated wire loads, at the code that each bench's
 own trim chose; nothing is extracted from a layout yet.
 
-The CI run of commit f361f6c (`.ci/run` on a fresh clone, verdict OPEN) gave, per locked
+The CI run of commit 1b572b8 (`.ci/run` on a fresh clone, verdict OPEN) gave, per locked
 corner (tt at 1.2 V and 27 C; ss with wcs passives at 1.08 V, -20 C and 85 C; ff with bcs
-passives at 1.32 V and 85 C):
+passives at 1.32 V and 85 C), each at the code that the bench's own trim chose:
 
 | Figure | tt | ss -20 C | ss 85 C | ff 85 C | Limit |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS at bin 65 of 256 (dB) | 63.95 | 53.11 | 61.95 | 55.96 | at least 38 |
-| Signal to image (dB) | 73.42 | 56.74 | 72.04 | 65.63 | at least 30 |
+| Trim code (knee of the residue) | 13 (11) | 15 (14) | 15 (14) | 14 (12) | |
+| SNDR, -6 dBFS at bin 65 of 256 (dB) | 61.02 | 54.66 | 63.12 | 55.96 | at least 38 |
+| Signal to image (dB) | 71.57 | 61.64 | 69.08 | 65.63 | at least 30 |
 | Closure | 0 | 0 | 0 | 0 | |
-| Power (mW), analog and controller | 0.519 (0.370, 0.149) | 0.210 | 0.267 | 1.127 | at most 1.7 at tt |
-| Settling of a 300 mV step to 1 mV (ns) | 8.3 | 17.0 | 18.8 | 18.3 | at most 35 |
-| Ringing in the last 5 ns (mV) | 0.002 | 0.041 | 0.011 | 0.020 | at most 0.5 |
-| Reset movement in the last 5 ns (mV) | 0.216 | 0.081 | 0.158 | 0.076 | at most 0.5 |
-| Start-up after the supply ramp (us) | 1.02 | 1.32 | 1.02 | 0.52 | at most 2 |
-| Swap deck error (mV) | 3.3 | 6.0 | 4.0 | 2.6 | at most 20 (own row) |
-| int1 and int2 output common mode at 35 ns (mV) | 4.6, 23.9 | 4.3, 15.7 | 6.3, 14.0 | 1.4, 43.4 | 20 (review R13) |
+| Power (mW), analog and controller | 0.516 (0.367, 0.149) | 0.211 | 0.268 | 1.127 | at most 1.7 at tt |
+| Settling of a 300 mV step to 1 mV (ns) | 11.0 | 18.7 | 14.4 | 18.3 | at most 35 |
+| Ringing in the last 5 ns (mV) | 0.003 | 0.067 | 0.012 | 0.020 | at most 0.5 |
+| Reset movement in the last 5 ns (mV) | 0.207 | 0.126 | 0.163 | 0.076 | at most 0.5 |
+| Start-up after the supply ramp (us), worse of code 0 and the trimmed code | 0.82 | 1.22 | 1.02 | 0.52 | at most 2 |
+| Swap deck error (mV), at code 14 | 3.3 | 6.0 | 4.0 | 2.6 | at most 20 (own row) |
+| int1 and int2 output common mode at 35 ns (mV) | 4.4, 24.3 | 5.6, 15.4 | 6.6, 13.3 | 1.4, 43.4 | 20 (review R13) |
 
-Power at ss and ff is printed for reference; the specification sets it at 1.2 V and 27 C. Of 20
-mismatch samples at ss, 1.08 V, 18 settle at both -20 C and 85 C at the fixed code 14, against
-the 95% of the low-voltage yield row, which waits for the trim search.
+Power at ss and ff is printed for reference; the specification sets it at 1.2 V and 27 C. Of the
+20 mismatch samples at ss, 1.08 V, each trimmed at 27 C, 19 settle at both -20 C and 85 C, the
+95% of the low-voltage yield row. Nineteen were trimmed to code 15. Sample 7 was trimmed to code
+14, takes 38.7 ns at -20 C and does not settle at 85 C (design note "Trim residue").
 
 The blocks were also run at crossings of the specified ranges outside CI (design note "Crossed
 corners"): the comparator, the trim ladder and the swap deck meet their figures at every

@@ -78,3 +78,10 @@ the plan allows. Sign-off starts the runs in the order of the specification's ro
 modulator runs, the longest, started only after the settle corners, the yield samples and the
 start-up corners. The modulator deck was made 22% cheaper and its controller power run moved
 beside it (design note "CPU time of the modulator run", section 6).
+
+A study of the trim deck's lead-in set phases.LEAD_NS in a script and read the runs at the new
+lead plus 35 ns. phases.transitions takes its first_ns default when the module is loaded, so the
+conversion still started at 30 ns, and the readings seemed to depend on the lead by up to 20 mV.
+The trim passes first_ns to transitions itself; read again that way, 10 ns and 30 ns of lead
+gave the same errors to 1 uV.
+

@@ -48,3 +48,7 @@ Every output stays inside its range, with the least margin (about 15 mV) at ss, 
 which the switch still conducts within a few hundred ohms of its best, not a limit.
 
 The figures come from benches/pair_switch_ron.sp, run once with each corner's header.
+
+At the codes that the trim chose in the CI run of commit 1b572b8 (13 at tt, 15 at ss, 14 at ff),
+out_high_mv read 460.3, 455.9, 437.4 and 472.5 mV at the four corners, within 1 mV of the
+figures above.

@@ -84,10 +84,13 @@ trimmed to code 14 and takes 38.7 ns at -20 C and does not settle at 85 C, ringi
 at those codes int1's error line stands at +0.7 mV at zero step (an overshoot at small steps,
 which the model takes as a negative dead zone), so the search stopped at 12 and the margin took it to 14. At the
 fixed code 14, before the trim, samples 6 and 7 missed. Sample 6 is now trimmed to 15 and passes.
+The CI run of commit 1b572b8 gave the same 19 of 20, with the same codes and figures.
 
 ## 5 Same die in two runs
 
 Two runs of the trim's settle deck at code 14 with the same mismatch header (ss, seed 2), in two
 separate folders on the schematic netlist, wrote identical tables (MD5
-56c68d367b4ace5a1474b9c1e7c01693). The settle bench relies on this when it trims a sample at 27 C
-and steps it at -20 C and 85 C in later runs.
+56c68d367b4ace5a1474b9c1e7c01693). Two runs of the settle bench over the 20 samples through
+signoff, on the netlist that sign-off writes and with the same deck, wrote identical tables for
+samples 2, 4 and 7 at codes 12, 13 and 14 (the runs compared). The settle bench relies on this
+when it trims a sample at 27 C and steps it at -20 C and 85 C in later runs.
