@@ -7,7 +7,7 @@ PYTHON   ?= python3
 BUILD    := build
 CTRL     := $(BUILD)/ctrl
 
-.PHONY: all build test unit signoff typical pilot corners layout mc trim clean
+.PHONY: all build test unit signoff typical pilot corners layout mc trim datasheet clean
 
 all: build
 
@@ -63,6 +63,24 @@ mc: build
 layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# ---------------------------------------------------------------------------
+# Datasheet curves and tables from a sign-off run folder
+# ---------------------------------------------------------------------------
+# A run without a model bench has no long record to draw, so the model's
+# spectrum is skipped there and the datasheet says that it is not drawn.
+datasheet:
+	@test -n "$(RUN)" && test -n "$(LABEL)" || { echo 'usage: make datasheet RUN=<run folder> LABEL="<run>"' >&2; exit 2; }
+	$(PYTHON) doc/spectrum.py "$(RUN)/spec/modulator/tt/bits.txt" doc/spectrum_tt.png
+	$(PYTHON) doc/settling_curve.py "$(RUN)" doc/settling_worst.png --label "$(LABEL)"
+	$(PYTHON) doc/trim_curve.py "$(RUN)" doc/trim_residue.png --label "$(LABEL)"
+	@if [ -d "$(RUN)/spec/model" ]; then \
+	    echo '$(PYTHON) doc/model_spectrum.py "$(RUN)" doc/model_spectrum.png'; \
+	    $(PYTHON) doc/model_spectrum.py "$(RUN)" doc/model_spectrum.png --label "$(LABEL)"; \
+	else \
+	    echo "make datasheet: $(RUN) has no model bench, so doc/model_spectrum.png is not drawn" >&2; \
+	fi
+	$(PYTHON) doc/results.py "$(RUN)" "$(LABEL)"
 
 clean:
 	rm -rf $(BUILD) spec
