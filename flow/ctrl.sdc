@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------------
 # ctrl.sdc    controller clock, ports and derates
 # ---------------------------------------------------------------------------
-set period     5.0
+# The platform takes ABC's delay target from the first 'set clk_period'.
+set clk_period 5.0
 set port_delay 1.0
 set data_in    [get_ports {di dq}]
 
 # ---------------------------------------------------------------------------
 # Clock
 # ---------------------------------------------------------------------------
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 
 # ---------------------------------------------------------------------------
 # Ports
