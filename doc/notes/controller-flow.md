@@ -51,7 +51,7 @@ A missing, truncated or unparsed report, a failed tool and a slack that is not a
 
 ## 3 Results
 
-The results below come from `signoff sim signoff/tolmer_iq.toml flow` at commit 7342bf2 (2 threads, wall 2.2 min, CPU 2.6 min). Clock skew and the shortest period come from report_clock_skew and report_clock_min_period, run on the same layout, SPEF and SDC as the bench's sessions.
+The results below come from `signoff sim signoff/tolmer_iq.toml flow` at commit 5963c35 (2 threads, wall 2.1 min, CPU 2.4 min). Clock skew and the shortest period come from report_clock_skew and report_clock_min_period, run on the same layout, SPEF and SDC as the bench's sessions.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -84,6 +84,10 @@ The first run ended with 15 DRC errors, all from density rules (AFil.g/g1, AFil.
 
 sta::max_fanout_violation_count stopped OpenROAD with signal 11 (in CheckFanouts::check) when it was called right after check_setup, before any slack had been reported. Called after report_worst_slack and report_check_types, it returns. The timing session takes the three electrical counts last for that reason.
 
-## 6 Not covered
+## 6 Delay target of synthesis
+
+The platform reads ABC's delay target from the SDC, from the first line that sets clk_period or the first -period followed by a number. The first SDC wrote the period as a variable of another name, so ABC ran with -D 0. The SDC now sets clk_period, and ABC gets 5000 ps. The mapped netlist and every figure stayed the same.
+
+## 7 Not covered
 
 LVS was not run: the flow's make lvs fails as installed, so the GDS is not compared with 6_final.v. The power run's cell netlist comes from flow/synth_ctrl.tcl, a separate synthesis on the typical Liberty, and not from this layout.
