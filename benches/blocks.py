@@ -37,6 +37,9 @@ CHECK_RANGE = (0.9, 1.2)
 NET_PORTS = ("vip vin vqp vqn gip gin gqp gqn oip oin oqp oqn phi phib stop sbot sbotb "
              "ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3 vocm vdd vss").split()
 DAC_PORTS = "gip gin gqp gqn di dib dq dqb phi phib stop sbot sbotb vrefp vrefn vocm vdd vss".split()
+NET_INPUTS  = NET_PORTS[0:4]
+NET_GATES   = NET_PORTS[4:8]
+NET_OUTPUTS = NET_PORTS[8:12]
 NET_LOGIC = "phi phib stop sbot sbotb ca0 ca1 ca2 ca3 cb0 cb1 cb2 cb3".split()
 DAC_LOGIC = "di dib dq dqb phi phib stop sbot sbotb".split()
 
@@ -141,14 +144,15 @@ def logic(ports, high):
 # ---------------------------------------------------------------------------
 # Each capacitor is read as the current into a sensing source over the
 # voltage across its own plates, imaginary part, at AC_HZ. A measurement is
-# (name, sensing source, plate on the driven side, plate on the sensing side).
+# (name, sensing source, plate on the driven side, plate on the sensing side),
+# or for a whole node (name, driving source, node, None).
 def sampling_group(stage, level, parts):
     """Sampling capacitors while sampling, one input driven per instance and its top plate sensed on vocm."""
     net_nodes, net_parameters = parts
     lines, measured = [f"* int{stage}: sampling capacitors"], []
     for side in SIDES:
         label = f"s{stage}{side}"
-        wiring = {port: level for port in NET_PORTS[:4]} | {port: "vocm" for port in NET_PORTS[4:12]}
+        wiring = {port: level for port in NET_INPUTS} | {port: "vocm" for port in NET_GATES + NET_OUTPUTS}
         wiring |= logic(NET_LOGIC, ("phib", "stop", "sbot"))
         wiring |= {f"v{side}": f"drive_{label}", "vocm": f"sense_{label}", "vdd": "vdd", "vss": "0"}
         lines += [f"vdrive_{label} drive_{label} 0 dc {{level_{level}}} ac 1",
@@ -163,7 +167,7 @@ def pair_group(stage, level, parts):
     net_nodes, net_parameters = parts
     label = f"p{stage}"
     lines, measured = [f"* int{stage}: integrating pairs"], []
-    wiring = {port: level for port in NET_PORTS[:4]} | logic(NET_LOGIC, ("phib", "stop", "sbot", "ca0", "cb1"))
+    wiring = {port: level for port in NET_INPUTS} | logic(NET_LOGIC, ("phib", "stop", "sbot", "ca0", "cb1"))
     wiring |= {"vocm": "vocm", "vdd": "vdd", "vss": "0"}
     for side in SIDES:
         wiring |= {f"o{side}": f"drive_{label}{side}", f"g{side}": f"sense_{label}{side}"}
@@ -203,7 +207,7 @@ def ground_group(stage, level, net_parts, dac_parts):
     sampled through inductors, which are open at AC_HZ.
     """
     label = f"g{stage}"
-    wiring = {port: level for port in NET_PORTS[:4]} | {port: "vocm" for port in ("gqp", "gqn", *NET_PORTS[8:12])}
+    wiring = {port: level for port in NET_INPUTS} | {port: "vocm" for port in ["gqp", "gqn"] + NET_OUTPUTS}
     wiring |= logic(NET_LOGIC, ("phi", "sbotb", "ca0", "cb1")) | logic(DAC_LOGIC, ("di", "dq", "phi", "sbotb"))
     wiring |= {"gip": f"drive_{label}p", "gin": f"drive_{label}n", "vrefp": "refp", "vrefn": "refn",
                "vocm": "vocm", "vdd": "vdd", "vss": "0"}
