@@ -7,7 +7,7 @@ PYTHON   ?= python3
 BUILD    := build
 CTRL     := $(BUILD)/ctrl
 
-.PHONY: all build test unit signoff typical pilot corners layout mc trim datasheet clean
+.PHONY: all build test unit signoff typical pilot corners layout mc trim model datasheet clean
 
 all: build
 
@@ -34,7 +34,9 @@ $(BUILD)/phases/swap.spice: benches/phases.py
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: build unit signoff
+# The unit tests run beside sign-off, whose model and modulator runs take longest.
+test: build
+	$(MAKE) --no-print-directory -j2 unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -56,6 +58,9 @@ corners: build
 
 trim: build
 	signoff sim $(LONG) trim
+
+model: build
+	signoff sim $(CONFIG) model
 
 mc: build
 	signoff sim $(CONFIG) settle --corner ss_cold --samples 20

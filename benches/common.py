@@ -9,6 +9,8 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -19,6 +21,7 @@ VOCM = 0.225
 
 # CPU seconds of every ngspice run of this process, by deck name
 CPU_SECONDS = {}
+LOCK = threading.Lock()
 
 # the lines of an ngspice log that make its results worthless
 # ('Warning: singular matrix' during gmin stepping is not among them)
@@ -50,7 +53,13 @@ class Corner:
         if not re.search(r"(?m)^\.temp\s", text):
             raise SimulationError(f"{self.header} has no .temp line")
         path = self.folder / f"header_{temp:g}C.spice"
-        path.write_text(re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text))
+        wanted = re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:g}", text)
+        # decks running side by side read this file, so it is replaced whole, never rewritten in place
+        with LOCK:
+            if not path.is_file() or path.read_text() != wanted:
+                written = path.with_suffix(".new")
+                written.write_text(wanted)
+                written.replace(path)
         return path
 
 
@@ -185,23 +194,43 @@ def comparator_state(instance, outp, outn, vdd, bit):
 # Running ngspice
 # ---------------------------------------------------------------------------
 def run(corner, name, lines, minutes=30):
-    """Run one deck in the corner's folder and return its log; any failure raises."""
+    """Run one deck in the corner's folder and return its log; any failure raises.
+
+    Decks may run side by side in threads, so each run's CPU time is taken
+    from its own process, not from the sum over every child.
+    """
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text("\n".join([f"* tolmer-iq {name} at {corner.name}", *lines, ".end", ""]))
-    before = child_cpu()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name} ran past {minutes} minutes") from None
-    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0) + child_cpu() - before
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or FAILURE.search(text):
-        found = FAILURE.search(text)
-        raise SimulationError(f"{name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                   stderr=subprocess.STDOUT, text=True)
+        status, seconds = wait(process, minutes * 60)
+    with LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0) + seconds
+    if status is None:
+        raise SimulationError(f"{name} ran past {minutes} minutes")
+    text = log.read_text()
+    found = FAILURE.search(text)
+    if status != 0 or found:
+        raise SimulationError(f"{name} failed ({found[0] if found else 'exit ' + str(status)}); see {log}")
     return text
+
+
+def wait(process, limit_s):
+    """Exit status and CPU seconds of a child; a child still running after limit_s is killed (status None)."""
+    deadline = time.monotonic() + limit_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)
 
 
 def child_cpu():

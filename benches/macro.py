@@ -8,6 +8,15 @@ OUTPUTS = [f"o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side
 LATCHES = {"i": ("li", "lib"), "q": ("lq", "lqb")}
 
 
+def output(stage, path, side):
+    return f"v(xdut.o{stage}{path}{side})"
+
+
+def differential(columns, stage, path):
+    """One path's differential output from a table of saved vectors."""
+    return columns[output(stage, path, "p")] - columns[output(stage, path, "n")]
+
+
 def ramped(level, ramp_s):
     """A DC level, or a ramp from 0 that reaches it after ramp_s."""
     return f"{{{level}}}" if not ramp_s else f"pwl(0 0 {ramp_s:.6g} {{{level}}})"

@@ -1,15 +1,19 @@
 # ---------------------------------------------------------------------------
 # modulator.py    whole transistor-level modulator over 288 clocks
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import os
 import subprocess
 import sys
 
 import numpy as np
 
+import blocks
 import common
+import parameters
 import trim
 from measure import spectrum, waveform
+from model import modulator
 
 PERIOD = 100e-9
 RESET_NS = 20
@@ -131,6 +135,20 @@ def controller_power(corner, process):
     return float(values[0])
 
 
+def model_parameters(corner, code):
+    """The model's parameters of this die at the corner and code, run beside the deck."""
+    integrators = parameters.capacitors(corner)
+    offset = blocks.comparator_offset(corner)
+    return parameters.at_corner(corner, code, integrators, {"comparator_offset_v": offset}, label="agreement")
+
+
+def agreement(npd_db, model):
+    """The record's NPD against the mean of the model's records with random start states at this die's parameters."""
+    model_npd, spread = modulator.npd_spread(model)
+    return {"model_npd_db": model_npd, "model_spread_db": spread,
+            "agree_db": abs(npd_db - model_npd)} | parameters.printed(model, "model_")
+
+
 def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
@@ -138,7 +156,10 @@ def main():
     try:
         found = trim.trim(corner)
         code = found.code
-        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            model_run = pool.submit(model_parameters, corner, code)
+            common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+            model = model_run.result()
     except BaseException:
         control_run.kill()
         raise
@@ -154,6 +175,7 @@ def main():
     if clocks >= spectrum.DISCARD + spectrum.RECORD:
         record = spectrum.complex_output(bits_i, bits_q)[spectrum.DISCARD:spectrum.DISCARD + spectrum.RECORD]
         figures |= spectrum.short_record_figures(record)
+        figures |= agreement(figures["npd_db"], model)
         first, last = starts[spectrum.DISCARD], starts[spectrum.DISCARD] + spectrum.RECORD * PERIOD
     else:
         first, last = starts[1], starts[1] + (clocks - 1) * PERIOD

@@ -63,14 +63,6 @@ def simulate(corner, step_set, temp, code):
     return plan, waveform.read_table(corner.folder / f"{name}.txt", SAVED)
 
 
-def node(stage, path, side):
-    return f"v(xdut.o{stage}{path}{side})"
-
-
-def differential(columns, stage, path):
-    return columns[node(stage, path, "p")] - columns[node(stage, path, "n")]
-
-
 def planned(plan, stage, path):
     step = plan.int1_step if stage == 1 else plan.int2_step
     return step.real if path == "i" else step.imag
@@ -85,7 +77,7 @@ def step_figures(plan, run):
     _, measured = starts()
     figures = {}
     for stage, path in PATHS:
-        trace = differential(columns, stage, path)
+        trace = macro.differential(columns, stage, path)
         final = waveform.value_at(time, trace, measured + (PHASE_NS * STRETCH - 1) * 1e-9)
         expected = planned(plan, stage, path)
         if abs(final - expected) > PLAN_TOLERANCE:
@@ -111,12 +103,12 @@ def side_figures(run):
         key = f"int{stage}{path}"
         edge = first + OPENS_NS[stage] * 1e-9
         for side in "pn":
-            single = columns[node(stage, path, side)]
+            single = columns[macro.output(stage, path, side)]
             reset[key + side] = waveform.peak_to_peak(time, single, measured - 5e-9, measured) * 1e3
             before = waveform.value_at(time, single, edge - 0.5e-9)
             after = waveform.value_at(time, single, edge + 30e-9)
             changeover[key + side] = waveform.excursion(time, single, edge, edge + 5e-9, before, after) * 1e3
-        common_mode[key] = settling.common_mode_error(time, columns[node(stage, path, "p")], columns[node(stage, path, "n")],
+        common_mode[key] = settling.common_mode_error(time, columns[macro.output(stage, path, "p")], columns[macro.output(stage, path, "n")],
                                                       columns["v(xdut.vocm)"], measured + RING_NS * 1e-9) * 1e3
     return reset, changeover, common_mode
 
@@ -125,7 +117,7 @@ def output_levels(run, stage):
     """Lowest and highest level (mV) of one integrator's outputs over the measured integration."""
     time, columns = run
     _, measured = starts()
-    found = [settling.levels(time, columns[node(stage, path, side)], measured, measured + PHASE_NS * 1e-9)
+    found = [settling.levels(time, columns[macro.output(stage, path, side)], measured, measured + PHASE_NS * 1e-9)
              for path in "iq" for side in "pn"]
     return min(low for low, _ in found) * 1e3, max(high for _, high in found) * 1e3
 

@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # trim.py    production trim of the dead-zone code at 27 C
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import dataclasses
+import functools
 import itertools
 import sys
 
@@ -62,13 +64,14 @@ class Steps:
         return Steps(-self.int1, -self.int2, -self.bits, -self.int1_preset, -self.int2_preset)
 
 
-def first_steps():
+@functools.cache
+def first_steps(int1_steps=INT1_STEPS, int2_steps=INT2_STEPS):
     """Signs and preset bits that keep every preset in range; the smallest presets win."""
     a1, c1, a2 = steps.COEFFICIENTS.a1, steps.COEFFICIENTS.c1, steps.COEFFICIENTS.a2
     found = []
     for signs in itertools.product((1, -1), repeat=4):
-        int1 = complex(signs[0] * INT1_STEPS[0], signs[1] * INT1_STEPS[1])
-        int2 = complex(signs[2] * INT2_STEPS[0], signs[3] * INT2_STEPS[1])
+        int1 = complex(signs[0] * int1_steps[0], signs[1] * int1_steps[1])
+        int2 = complex(signs[2] * int2_steps[0], signs[3] * int2_steps[1])
         for bits in steps.BITS:
             int1_preset = int1 / a1 + steps.FULL_SCALE * bits
             int2_preset = (int2 + a2 * steps.FULL_SCALE * bits) / -c1
@@ -93,7 +96,7 @@ class Code:
 
     @property
     def rings(self):
-        return self.ring_mv > RING_LIMIT * 1e3 or self.reset_mv > RESET_LIMIT * 1e3
+        return unstable(self.ring_mv, self.reset_mv)
 
     @property
     def mean(self):
@@ -104,6 +107,11 @@ class Code:
         return max(self.residues) - min(self.residues)
 
 
+def unstable(ring_mv, reset_mv):
+    """A code rings if an output pulls back late in integration or moves late in reset."""
+    return ring_mv > RING_LIMIT * 1e3 or reset_mv > RESET_LIMIT * 1e3
+
+
 def pullback(values):
     """Largest move against the trace's net direction; a tail that only closes in reads 0."""
     if len(values) < 2:
@@ -112,25 +120,21 @@ def pullback(values):
     return float((np.maximum.accumulate(signed) - signed).max())
 
 
-def settle_run(corner, code, sign=1):
-    """Conversion 0 of the macro at code and 27 C, held 0.5 ns past the end of integration.
+def settle_run(corner, code, sign=1, temp=TRIM_TEMP, step_sizes=(INT1_STEPS, INT2_STEPS), label="trim"):
+    """Conversion 0 of the macro at code and temp, held 0.5 ns past the end of integration.
 
     sign = -1 negates every preset and preset bit, so each path steps the
     other way.
     """
-    plan = first_steps() if sign > 0 else first_steps().negated()
+    plan = first_steps(*step_sizes) if sign > 0 else first_steps(*step_sizes).negated()
     start = LEAD_NS * 1e-9
     stop = start + (PHASE_NS + 0.5) * 1e-9
-    name = f"trim_code{code}_{'plus' if sign > 0 else 'minus'}"
+    name = f"{label}_code{code}_{'plus' if sign > 0 else 'minus'}"
     changes = phases.transitions(1, first_ns=LEAD_NS, hold_from=0)
-    lines = macro.deck(corner, corner.header_at(TRIM_TEMP), code, changes, stop, SAVED, f"{name}.txt",
+    lines = macro.deck(corner, corner.header_at(temp), code, changes, stop, SAVED, f"{name}.txt",
                        int1_preset=plan.int1_preset, int2_preset=plan.int2_preset, bits=plan.bits)
     common.run(corner, name, lines, minutes=10)
     return plan, waveform.read_table(corner.folder / f"{name}.txt", SAVED)
-
-
-def differential(columns, stage, path):
-    return columns[f"v(xdut.o{stage}{path}p)"] - columns[f"v(xdut.o{stage}{path}n)"]
 
 
 def stability(plan, run):
@@ -140,7 +144,7 @@ def stability(plan, run):
     ring = reset = 0.0
     for stage in (1, 2):
         for path in "iq":
-            _, tail = waveform.window(time, differential(columns, stage, path), end - WINDOW_NS * 1e-9, end)
+            _, tail = waveform.window(time, macro.differential(columns, stage, path), end - WINDOW_NS * 1e-9, end)
             ring = max(ring, pullback(tail) * 1e3)
             for side in "pn":
                 reset = max(reset, waveform.peak_to_peak(time, columns[f"v(xdut.o{stage}{path}{side})"],
@@ -159,7 +163,7 @@ def path_errors(plan, run):
     found = {}
     for stage, target in ((1, plan.int1), (2, plan.int2)):
         for path, planned in (("i", target.real), ("q", target.imag)):
-            error = (waveform.value_at(time, differential(columns, stage, path), test) - planned) * (1 if planned > 0 else -1)
+            error = (waveform.value_at(time, macro.differential(columns, stage, path), test) - planned) * (1 if planned > 0 else -1)
             found[f"{round(abs(planned) * 1e3)}mv_int{stage}"] = (abs(planned), error)
     return found
 
@@ -237,7 +241,7 @@ class Curve:
         within the larger tone-phase scatter of its two codes is a tie, and
         ties go lower.
         """
-        if self.rings(middle + 1):
+        if middle + 1 in self.checked and self.checked[middle + 1]:
             return False
         upper = self.look(middle + 1)
         if upper.rings:
@@ -311,7 +315,7 @@ def trim(corner):
     """The code of this die at the corner's process and supply and 27 C; the curve goes to stderr.
 
     A code whose residue no decision needs is run with one sign only, to see
-    whether it rings.
+    whether it rings. The two signs of a code run side by side.
     """
     first = {}
 
@@ -321,11 +325,15 @@ def trim(corner):
         return first[code]
 
     def check(code):
-        ring, reset = stability(*plus(code))
-        return ring > RING_LIMIT * 1e3 or reset > RESET_LIMIT * 1e3
+        return unstable(*stability(*plus(code)))
 
     def evaluate(code):
-        return figures(code, [plus(code), settle_run(corner, code, -1)])
+        if code in first:
+            return figures(code, [first[code], settle_run(corner, code, -1)])
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            both = [pool.submit(settle_run, corner, code, sign) for sign in (1, -1)]
+            first[code] = both[0].result()
+            return figures(code, [first[code], both[1].result()])
 
     knee, code, curve = trimmed(evaluate, check=check)
     curve.look(code)

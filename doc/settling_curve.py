@@ -7,6 +7,7 @@ import re
 
 import curves
 
+import macro  # noqa: E402
 import settle  # noqa: E402
 from measure import waveform  # noqa: E402
 
@@ -31,13 +32,13 @@ def worst_table(folder):
 
 def traces(path):
     """Time from the start of the measured integration (ns), and per path its trace, final and settling time."""
-    time, columns = waveform.read_table(path, [settle.node(stage, path_name, side)
+    time, columns = waveform.read_table(path, [macro.output(stage, path_name, side)
                                                for stage, path_name in settle.PATHS for side in "pn"])
     _, measured = settle.starts()
     length = settle.PHASE_NS * 1e-9
     found = {}
     for stage, path_name in settle.PATHS:
-        trace = settle.differential(columns, stage, path_name)
+        trace = macro.differential(columns, stage, path_name)
         final = waveform.value_at(time, trace, measured + (settle.PHASE_NS * settle.STRETCH - 1) * 1e-9)
         found[f"int{stage}{path_name}"] = (trace, final, waveform.settling_time(time, trace, measured, length, final,
                                                                                settle.TOLERANCE) * 1e9)

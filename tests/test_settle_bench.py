@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
+import macro  # noqa: E402
 import settle  # noqa: E402
 import startup  # noqa: E402
 import steps  # noqa: E402
@@ -33,8 +34,8 @@ def synthetic_run(plan, tau=TAU, flip=None):
         integrating = (time >= first) & (time < first + 50e-9)
         trace = np.where(integrating, before * (1 - np.exp(-(time - first) / tau)), 0.0)
         trace = np.where(time >= measured, after * (1 - np.exp(-(time - measured) / tau)), trace)
-        columns[settle.node(stage, path, "p")] = VOCM + trace / 2
-        columns[settle.node(stage, path, "n")] = VOCM - trace / 2
+        columns[macro.output(stage, path, "p")] = VOCM + trace / 2
+        columns[macro.output(stage, path, "n")] = VOCM - trace / 2
     return time, columns
 
 
@@ -66,11 +67,11 @@ def test_side_figures_find_reset_movement_changeover_and_common_mode(plan):
     time, columns = synthetic_run(plan)
     first, measured = settle.starts()
     late = (time > measured - 5e-9) & (time < measured)
-    columns[settle.node(2, "i", "n")] = columns[settle.node(2, "i", "n")] + np.where(late, 0.4e-3 * np.sin(2 * np.pi * 1e9 * time), 0)
+    columns[macro.output(2, "i", "n")] = columns[macro.output(2, "i", "n")] + np.where(late, 0.4e-3 * np.sin(2 * np.pi * 1e9 * time), 0)
     edge = first + settle.OPENS_NS[1] * 1e-9
     spike = np.interp(time, [edge, edge + 1e-9, edge + 2e-9], [0, 0.025, 0], left=0, right=0)
-    columns[settle.node(1, "q", "p")] = columns[settle.node(1, "q", "p")] + spike
-    columns[settle.node(1, "i", "p")] = columns[settle.node(1, "i", "p")] + 0.03
+    columns[macro.output(1, "q", "p")] = columns[macro.output(1, "q", "p")] + spike
+    columns[macro.output(1, "i", "p")] = columns[macro.output(1, "i", "p")] + 0.03
     reset, changeover, common_mode = settle.side_figures((time, columns))
     assert reset["int2in"] == pytest.approx(0.8, rel=0.01)
     assert max(value for key, value in reset.items() if key != "int2in") < 0.01

@@ -147,6 +147,7 @@ The project needs these tools on the path.
 | ngspice 45 with XSPICE and the Icarus co-simulation library | All benches |
 | Icarus Verilog 13 | The controller in the co-simulation |
 | Yosys with read_slang | The controller's cell netlist for its power run |
+| OpenROAD flow scripts (`$FLOW_HOME`) and KLayout | The controller's placed and routed layout, its timing at the slow and fast corners and its DRC |
 | Python 3 with NumPy, Matplotlib and pytest | Bench scripts, measurements, datasheet curves and their tests |
 
 The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
@@ -161,7 +162,8 @@ Two commands do all the set-up.
 | `make test` | Builds, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make pilot` runs the modulator for 32 clocks at tt, and `make corners` runs it at every corner.
-These three exit 1 while the agreement row has no value (see the CPU section). `make trim` runs
+The pilot prints no SNDR or agreement, and these targets exit 1 while any row they print is not
+met. `make model` runs the model bench at every corner. `make trim` runs
 the production trim on the nominal die at each corner's process and supply at 27 C and prints the
 code, the knee of the residue curve and every residue it visited. `make mc` runs the settle bench
 at ss, 1.08 V on the nominal die and on the 20 fixed-seed mismatch samples, each trimmed at 27 C
@@ -177,9 +179,9 @@ the datasheet from a sign-off run folder, with LABEL naming the run in each of t
 | circuits/ | One SPICE subcircuit per block, and the levels above them |
 | rtl/ | The controller and its co-simulation wrapper |
 | benches/ | ngspice decks and the Python bench commands |
-| model/ | The loop model, and the first model that predicts the trim's residue from settle runs |
+| model/ | The loop model with block parameters, and the first model that predicts the trim's residue from settle runs |
 | measure/ | Waveform, settling and spectrum measurements of the benches |
-| flow/ | Synthesis of the controller to kit cells |
+| flow/ | Synthesis of the controller to kit cells, and its stock OpenROAD flow |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurement and bench code; tests/cases/ holds the project's own test inputs, tests/faults/ the planted-fault patches |
 | doc/ | Datasheet, design review and design notes |
