@@ -79,6 +79,7 @@ datasheet:
 	$(PYTHON) doc/spectrum.py "$(RUN)/spec/modulator/tt/bits.txt" doc/spectrum_tt.png
 	$(PYTHON) doc/settling_curve.py "$(RUN)" doc/settling_worst.png --label "$(LABEL)"
 	$(PYTHON) doc/trim_curve.py "$(RUN)" doc/trim_residue.png --label "$(LABEL)"
+	$(PYTHON) doc/layout_curve.py "$(RUN)" doc/layout_ctrl.png --label "$(LABEL)"
 	@if [ -d "$(RUN)/spec/model" ]; then \
 	    echo '$(PYTHON) doc/model_spectrum.py "$(RUN)" doc/model_spectrum.png'; \
 	    $(PYTHON) doc/model_spectrum.py "$(RUN)" doc/model_spectrum.png --label "$(LABEL)"; \

@@ -490,12 +490,12 @@ def figures_block(folder, label, config=CONFIG):
     same = "that run"
     model = model_caption(folder, same)
     parts = [
-        f"The curves below were drawn from {label} by `make datasheet`. The PNGs of sections 8.2 to 8.4 also "
+        f"The curves below were drawn from {label} by `make datasheet`. The PNGs of sections 10.2 to 10.5 also "
         "name the run on their last line.", "",
-        "### 8.1 Modulator spectrum at tt", "",
+        "### 10.1 Modulator spectrum at tt", "",
         "![Spectrum of the 256 analysed clocks at tt](spectrum_tt.png)", "",
         spectrum_caption(folder, same), "",
-        "### 8.2 Model spectrum", "",
+        "### 10.2 Model spectrum", "",
     ]
     if model:
         parts += ["![Spectrum of the model's 65536-point record](model_spectrum.png)", "", model, ""]
@@ -503,11 +503,30 @@ def figures_block(folder, label, config=CONFIG):
         parts += ["Not drawn yet: the run holds no model_record.txt of the model bench, so `doc/model_spectrum.py` "
                   "has nothing to draw.", ""]
     parts += [
-        "### 8.3 Settling at the worst corner", "",
+        "### 10.3 Settling at the worst corner", "",
         "![Settling of int1 and int2 at the worst corner](settling_worst.png)", "",
         settling_caption(folder, same), "",
-        "### 8.4 Trim residue", "",
+        "### 10.4 Trim residue", "",
         "![Residue against trim code at each corner](trim_residue.png)", "",
-        trim_caption(folder, same, config),
+        trim_caption(folder, same, config), "",
+        "### 10.5 Controller layout", "",
+        "![Routed layout of the controller](layout_ctrl.png)", "",
+        layout_caption(folder, same),
     ]
     return "\n".join(parts)
+
+
+def layout_caption(folder, label):
+    """The flow bench's cell count and area, beside the picture of its routed layout."""
+    logs = sorted(pathlib.Path(folder).glob("spec/flow/*/command.log"))
+    if len(logs) != 1:
+        raise TableError(f"{folder} holds {len(logs)} flow bench logs, not one")
+    text = logs[0].read_text()
+    found = {name: re.search(rf"(?m)^{name} = ([-+0-9.eE]+)$", text) for name in ("cells", "area_um2", "violations")}
+    missing = [name for name, match in found.items() if not match]
+    if missing:
+        raise TableError(f"{logs[0]} prints no {', '.join(missing)}")
+    cells, area, violations = (float(found[name][1]) for name in ("cells", "area_um2", "violations"))
+    return (f"The controller placed and routed by the kit's stock OpenROAD flow (flow/ctrl_flow.sh), {cells:.0f} cells "
+            f"with {area:.0f} um2 of cell area and {violations:.0f} violations, drawn by `doc/layout_curve.py` from the "
+            f"flow's own picture in the flow bench of {label}. cint1 is not drawn yet.")

@@ -87,14 +87,15 @@ the part stands in ``signoff/pending``.
      - row
      - No controller output moves on the 35 ns or 95 ns edges. Both integrators open their top
        plates at 55 ns and their bottom plates at 60 ns, before int1's reset at 65 ns (R19).
-     - Edge table in ``rtl/ctrl.sv``; ``ring_mv`` and ``reset_ring_mv`` rows. The logic bench that
-       asserts the edges is pending.
+     - Edge table in ``rtl/ctrl.sv``; ``ring_mv`` and ``reset_ring_mv`` rows. The logic bench
+       (``benches/ctrl_tb.sv``) fails on any edge in 35 to 40 ns or 95 to 100 ns, and the
+       ``phase_overlap`` fault shows it failing.
    * - R9
      - A rectangular 65536-point FFT gave 54.7 to 67 dB over seeds.
      - row
      - 4-term Blackman-Harris window, tone bins +-4, noise over the band.
-     - ``tests/test_spectrum.py`` (tone in white noise of known SNR, factor-of-two check). The model
-       bench is pending.
+     - ``tests/test_spectrum.py`` (tone in white noise of known SNR, factor-of-two check);
+       ``model.sndr_db`` at every corner uses the same routine.
    * - R10
      - The whole CI run could take 200 to 240 core-minutes.
      - row
@@ -135,7 +136,8 @@ the part stands in ``signoff/pending``.
 
 The circuit showed two faults of the plan that the review did not find, and the simulation cost
 of the whole modulator asked for a further change. The first moved the architecture and was
-reviewed again (section 3). The trim's change, A3, has not been reviewed.
+reviewed again (section 3). The trim's change, A3, and the noise finding, A4, have not been
+reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +177,16 @@ reviewed again (section 3). The trim's change, A3, has not been reviewed.
        drop out (design note "Trim residue"). This change has not been reviewed.
      - ``tests/test_trim.py`` (margin cases); ``settle.code``, ``knee_code`` and
        ``settle.yield_pass`` over the 20 samples.
+   * - A4
+     - The plan's noise budget counts kT/C of the sampling, DAC and input capacitors alone. From
+       the netlist, the reset noise stored on the ring amplifier's first gate is about twelve
+       times its term, and the noise while integrating, not in the plan, adds about half as
+       much again, so the model lands near 60 dB rather than 63 dB at 85 C.
+     - row
+     - No change to the circuit: the 58 dB row is met, and the 64 dB stretch row, which gates
+       nothing, is printed as missed. The input capacitor and the first stage are where the
+       noise would be cut (design note "Block parameters of the model"). Not reviewed.
+     - ``model.sndr_db`` and the noise terms that the model bench prints at every corner.
 
 3 Review of the changed architecture
 ====================================
@@ -244,18 +256,23 @@ worse of the two.
      - row
      - The modulator bench prints closure; the agreement row compares with the mean of 64 model
        records.
-     - ``modulator.closure`` at every corner; the agreement row comes with the model.
+     - ``modulator.closure`` and ``modulator.agree_db`` with ``model_spread_db`` at every corner;
+       ``model.failing_share`` at every corner.
    * - R18
      - At bin 65 N/256 the long model record is periodic, and its SNDR moves 6 dB with phase.
      - row
      - The model's tone sits at the prime bin 16649 and the lowest of six phases is printed.
-     - Pending with the model bench.
+     - ``tests/test_model.py``: the ideal loop at bin 16649 lies within 67 to 69.5 dB over six
+       phases, and at bin 16640 its SNDR moves more than twice as much with phase;
+       ``model.sndr_db`` and ``model.sndr_spread_db`` at every corner.
    * - R19
      - The 64 dB stretch row is at risk once the DAC and reset noise are counted, and int2's
        bottom plates opened on the edge on which int1 starts its reset.
      - minor
      - Noise budget corrected in the plan. int2's plates open at 55 and 60 ns, before int1's reset.
-     - The controller's edge table (A2); the model's noise terms come with the model.
+     - The controller's edge table (A2). The model bench prints the DAC's kT/C and the reset
+       noise referred to the input (design note "Block parameters of the model"), and the reset
+       term came out about twelve times the plan's.
    * - R20
      - Reset closed the three-stage loop at unity feedback, which limit-cycled at ss, 1.08 V,
        -20 C, and parked the outputs at the trip point.

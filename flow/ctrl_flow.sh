@@ -15,6 +15,9 @@ mkdir -p "$work"
 rm -rf "$work"/logs "$work"/objects "$work"/reports "$work"/results "$work"/flow.log
 
 # synthesis to routed layout
+# Under make test the parent make's job server reaches the flow through
+# MAKEFLAGS, and the flow's steps then run out of order, so it is dropped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads" \
   finish 2>&1 | tee "$work/flow.log"

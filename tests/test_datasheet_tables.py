@@ -175,6 +175,7 @@ def test_one_command_rewrites_both_documents(tmp_path):
     assert "![Spectrum of the model's 65536-point record](model_spectrum.png)" in sheet
     assert "The search found knee 11 and code 13 at tt; knee 11 and code 11 at ss_cold" in sheet
     assert "| 1 | `settling`:" in sheet
+    assert "103 cells with 1802 um2 of cell area and 0 violations" in sheet
 
 
 def test_a_missing_marker_stops_before_writing(tmp_path):

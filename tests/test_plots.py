@@ -55,6 +55,7 @@ def truncate(path, keep):
     ("model_spectrum", CASE),
     ("settling_curve", CASE),
     ("trim_curve", CASE),
+    ("layout_curve", CASE),
 ])
 def test_case_draws_a_small_png(tmp_path, name, source):
     output = tmp_path / "curve.png"
@@ -199,3 +200,18 @@ def test_bad_header_or_bits_fail(tmp_path, header, row):
     path.write_text("".join(lines))
     with pytest.raises(curve.curves.CurveError):
         curve.read_record(path)
+
+
+def test_layout_needs_the_flow_picture(run, tmp_path):
+    shutil.rmtree(run / "spec" / "flow")
+    done = draw("layout_curve", run, tmp_path / "layout.png")
+    assert done.returncode != 0 and "not one" in done.stderr
+    assert not (tmp_path / "layout.png").exists()
+
+
+def test_layout_refuses_a_broken_picture(run, tmp_path):
+    picture = next((run / "spec" / "flow").glob("*/orfs/reports/ihp-sg13g2/ctrl/base/final_all.webp.png"))
+    picture.write_bytes(picture.read_bytes()[:100])
+    done = draw("layout_curve", run, tmp_path / "layout.png")
+    assert done.returncode != 0
+    assert not (tmp_path / "layout.png").exists()

@@ -123,6 +123,16 @@ def model_record():
 # ---------------------------------------------------------------------------
 # Run folder
 # ---------------------------------------------------------------------------
+def layout_picture(path):
+    """A 200 px picture with a frame and a few rows, in place of the flow's routed layout."""
+    from PIL import Image
+    pixels = np.zeros((200, 200, 3), dtype=np.uint8)
+    pixels[10:190, 10:20] = pixels[10:190, 180:190] = (40, 200, 240)
+    pixels[40:160:12, 30:170] = (60, 60, 220)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    Image.fromarray(pixels).save(path, format="png")
+
+
 def main():
     if RUN.exists():
         shutil.rmtree(RUN)
@@ -153,6 +163,11 @@ def main():
     write(spec / "model" / "tt" / "model_record.txt", record)
     bench_log(spec / "model" / "tt", TRIMS["tt"][-1:],
               {"code": 13, "knee_code": 11, "sndr_db": sndr, "sndr_untrimmed_db": 41.5, "failing_share": 0.13}, 9.0)
+
+    flow = spec / "flow" / "tt"
+    bench_log(flow, [], {"violations": 0, "setup_slack_ns": 3.07, "hold_slack_ns": 0.12, "cells": 103,
+                         "area_um2": 1801.7}, 2.7)
+    layout_picture(flow / "orfs/reports/ihp-sg13g2/ctrl/base/final_all.webp.png")
 
     values = ["row,where,value,unit,netlist"]
     for row in ("settling", "settling_stretch"):

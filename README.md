@@ -70,8 +70,8 @@ The 256-point spectrum of the complex output at tt, bins 62 to 66 (the band) sha
 
 <!-- end of spectrum -->
 
-Section 8 of the datasheet draws the model's long-record spectrum, the settling at the
-worst corner and the trim's residue curve from the same run.
+Section 10 of the datasheet draws the model's long-record spectrum, the settling at the
+worst corner, the trim's residue curve and the controller's routed layout from the same run.
 
 ## CPU time
 

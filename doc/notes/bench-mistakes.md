@@ -85,3 +85,15 @@ conversion still started at 30 ns, and the readings seemed to depend on the lead
 The trim passes first_ns to transitions itself; read again that way, 10 ns and 30 ns of lead
 gave the same errors to 1 uV.
 
+The trim and the model's settling runs now run two decks side by side in threads. common.run
+took each deck's CPU time as the change of the CPU time of every finished child, which counts a
+neighbour that ends meanwhile twice, so it now waits for its own process with wait4 and takes that
+process's time. The first version of that change removed common.child_cpu, which the logic and
+flow benches still used; their first runs through signoff stopped on the missing name, and the
+function was put back for them.
+
+The CI run of commit cfeaa6f, the first to run the unit tests beside sign-off under make -j2,
+measured no flow row: the flow bench's make of the stock flow inherited the parent's job server
+through MAKEFLAGS, ran the flow's steps out of order and stopped on a missing floorplan SDC.
+Run alone through signoff, the same bench had passed. flow/ctrl_flow.sh now drops MAKEFLAGS,
+MFLAGS and MAKELEVEL before it calls the flow, and the bench was checked again under make -j2.

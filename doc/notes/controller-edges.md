@@ -51,5 +51,5 @@ enable could overlap a new one.
 benches/ctrl_edges.sp, run at tt from the controller's co-simulation image, listed every output
 edge at the times in the table above (first conversion at 17.5 ns, the state moving at 117.65,
 217.65 and 317.65 ns). tests/test_phases.py runs the controller in Icarus and holds the benches'
-phase table to it. The logic bench that asserts the edge table comes with the controller's own
-checks.
+phase table to it. The logic bench (benches/ctrl_tb.sv) asserts the edge table against a model of
+it over 40 conversions.

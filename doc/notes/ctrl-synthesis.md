@@ -12,7 +12,7 @@ flow/synth_ctrl.tcl reads rtl/ctrl.sv with read_slang, maps it to the typical sg
 
     yosys -c flow/synth_ctrl.tcl
 
-The mapped design has 80 cells (22 sg13g2_dfrbpq_1) on 1638 um2, about 1050 transistors.
+The mapped design has 74 cells (20 sg13g2_dfrbpq_1) on 1549 um2 (build/ctrl/ctrl_stat.txt). samp_top and cmp_clk are high in the same slots, so synthesis keeps one register for both.
 
 ## 2 Pin order
 
