@@ -67,6 +67,21 @@ noise off, and compares its record's noise plus distortion over bins 32 to 96 wi
 64 model records of random start states on its own stimulus. It prints the model's spread (the
 standard deviation of those 64 values) beside agree_db.
 
+The model bench of the CI run of commit 02078dc printed the figures below at the trimmed codes.
+The noise in band is both paths' share of input_noise_v2 in fs/64.
+
+| Corner | Code | SNDR (dB) | SNDR at code 0 (dB) | Failing share | Noise in band (V2) |
+|---|---|---|---|---|---|
+| tt | 13 | 60.56 | 15.17 | 0.234 | 2.61e-8 |
+| ss_cold | 15 | 61.38 | 26.08 | 0.199 | 2.12e-8 |
+| ss_hot | 15 | 60.19 | 17.33 | 0.207 | 2.93e-8 |
+| ff_hot | 14 | 59.70 | 2.13 | 0.211 | 3.47e-8 |
+
+In the same run the modulator bench's agreement came out at 0.08 dB at tt (record -15.53 dB,
+model -15.45 +- 0.82 dB), 0.63 dB at ss_cold (record -16.23 dB, model -15.60 +- 0.79 dB), 1.06
+dB at ss_hot (record -16.41 dB, model -15.35 +- 0.86 dB) and 0.07 dB at ff_hot (record -15.37
+dB, model -15.43 +- 0.92 dB), against the row's 2.5 dB.
+
 ## 4 Limits of the model
 
 The model does not follow how an output approaches its final value, the hold phase (design note
