@@ -7,7 +7,7 @@ PYTHON   ?= python3
 BUILD    := build
 CTRL     := $(BUILD)/ctrl
 
-.PHONY: all build test unit signoff typical pilot corners layout mc trim model datasheet clean
+.PHONY: all build test unit signoff typical pilot corners layout mc trim codes model datasheet clean
 
 all: build
 
@@ -59,11 +59,25 @@ corners: build
 trim: build
 	signoff sim $(LONG) trim
 
+codes: build
+	signoff sim $(LONG) codes --corner ss_cold --samples 20
+
 model: build
 	signoff sim $(CONFIG) model
 
+# The locked draw and two more, each in its own folder. Every draw runs to
+# its end before a miss fails the target.
+MC_DRAWS := 0 1 2
+
 mc: build
-	signoff sim $(CONFIG) settle --corner ss_cold --samples 20
+	@status=0; \
+	for draw in $(MC_DRAWS); do \
+	    seed=$$( [ $$draw = 0 ] || echo "--seed $$draw" ); \
+	    echo "signoff sim $(CONFIG) settle --corner ss_cold --samples 20 $$seed --out $(BUILD)/mc/draw$$draw"; \
+	    signoff sim $(CONFIG) settle --corner ss_cold --samples 20 $$seed --out $(BUILD)/mc/draw$$draw || status=1; \
+	done; \
+	$(PYTHON) benches/mc_table.py $(addprefix $(BUILD)/mc/draw,$(MC_DRAWS)) || status=1; \
+	exit $$status
 
 layout:
 	@echo "make $@: not built yet, see signoff/pending" >&2

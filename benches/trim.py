@@ -31,10 +31,10 @@ WINDOW_NS    = 5.0
 RING_LIMIT   = 0.5e-3
 RESET_LIMIT  = 0.5e-3
 
-# The residue stops falling where the integrators still miss the settling row
-# at 85 C by one code at ss and ff, so the code is taken two codes above that
-# knee, within the usable codes.
-SPEED_MARGIN = 2
+# The residue is flat over the last four codes at ss, so its knee says
+# nothing of settling at -20 C and 85 C. On the locked draw of 20 dies a die
+# needed up to three codes above its knee (design note "Trim residue").
+SPEED_MARGIN = 3
 
 # one run steps int1 by 360 and 100 mV and int2 by 200 and 300 mV (I, Q)
 INT1_STEPS = (0.36, 0.1)

@@ -106,6 +106,7 @@ def main(folder="build/signoff/tolmer_iq", label=None, readme=ROOT / "README.md"
     text = replace(pathlib.Path(readme).read_text(), START, END, results)
     text = replace(text, CPU_START, CPU_END, cpu)
     text = replace(text, *markers("spectrum"), spectrum)
+    text = replace(text, *markers("corners"), sheet["corners"])
     pages = pathlib.Path(datasheet).read_text()
     for name, block in sheet.items():
         pages = replace(pages, *markers(name), block, where="doc/datasheet.md")

@@ -158,7 +158,8 @@ def documents(tmp_path):
     readme, datasheet = tmp_path / "README.md", tmp_path / "datasheet.md"
     readme.write_text("".join(f"# {name}\n{start}\nold\n{end}\n" for name, (start, end) in
                               {"results": (results.START, results.END), "cpu": (results.CPU_START, results.CPU_END),
-                               "spectrum": results.markers("spectrum")}.items()) + "kept\n")
+                               "spectrum": results.markers("spectrum"), "corners": results.markers("corners")}.items())
+                     + "kept\n")
     datasheet.write_text("# sheet\n" + "".join("{}\nold\n{}\n".format(*results.markers(name))
                                                for name in ("rows", "corners", "samples", "curves")) + "kept\n")
     return readme, datasheet
@@ -174,8 +175,9 @@ def test_one_command_rewrites_both_documents(tmp_path):
     sheet = datasheet.read_text()
     assert "![Spectrum of the model's 65536-point record](model_spectrum.png)" in sheet
     assert "The search found knee 11 and code 13 at tt; knee 11 and code 11 at ss_cold" in sheet
-    assert "| 1 | `settling`:" in sheet
+    assert " | `settling`: Settling to 1 mV of final" in sheet
     assert "103 cells with 1802 um2 of cell area and 0 violations" in sheet
+    assert "| Trim code (knee of the residue) |" in readme.read_text()
 
 
 def test_a_missing_marker_stops_before_writing(tmp_path):

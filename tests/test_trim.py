@@ -123,7 +123,7 @@ def test_first_steps_stay_in_range():
 # ---------------------------------------------------------------------------
 # Speed margin above the knee
 # ---------------------------------------------------------------------------
-def test_margin_moves_two_codes_above_the_knee():
+def test_margin_moves_the_code_above_the_knee():
     knee, code, _ = trim.trimmed(evaluator(case("u_shaped")))
     assert (knee, code) == (9, 9 + trim.SPEED_MARGIN)
 
