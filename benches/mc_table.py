@@ -42,8 +42,9 @@ def read_draw(run):
                      key=lambda path: int(SAMPLE.search(path.name)[1]))
     if not folders:
         raise DrawError(f"{run} holds no sample of the settle bench")
+    # another draw numbers its samples from another start (10001 for --seed 1)
     numbers = [int(SAMPLE.search(path.name)[1]) for path in folders]
-    if numbers != list(range(1, len(numbers) + 1)):
+    if numbers != list(range(numbers[0], numbers[0] + len(numbers))):
         raise DrawError(f"{run} lacks samples: it holds {numbers}")
     return {number: read_sample(path) for number, path in zip(numbers, folders)}
 

@@ -31,6 +31,14 @@ def test_counts_the_failing_die_in_either_order(tmp_path):
         assert "| 38.7 | no |" in "\n".join(lines)
 
 
+def test_another_draw_numbers_from_its_own_start(tmp_path):
+    for number in (10002, 10001, 10003):
+        write_sample(tmp_path, number, 20.0 + number % 10)
+    samples = mc_table.read_draw(tmp_path)
+    assert list(samples) == [10001, 10002, 10003]
+    assert samples[10003]["settle_hot_ns"] == 23.0
+
+
 def test_samples_are_ordered_by_number(tmp_path):
     for number in (1, 2, 10):
         write_sample(tmp_path, number)

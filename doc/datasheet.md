@@ -188,8 +188,8 @@ Of the 20 mismatch samples of `the CI run of commit 02078dc (.ci/run on a fresh 
 
 <!-- end of samples -->
 
-The design note "Trim residue" (section 4) explains how a sample's trim can stop short of the code
-that the nominal die takes.
+`make mc` runs the locked draw and two more of 20 dies each, and the design note "Trim residue"
+(section 4) lists every die of the three with its code, knee and settling at both temperatures.
 
 ### 6.4 Outside the locked corners
 
@@ -209,9 +209,11 @@ each integration ends at 35 ns, and reads the in-band noise plus distortion of d
 tone for each code it visits. A binary search on the sign of the difference between adjacent
 codes finds the knee of that curve. Differences within the scatter between two tone phases are
 ties and go to the lower code, and a code that rings, or whose next code up rings, scores above
-every usable code. The code programmed is two codes above the knee, or the highest usable code
-below that. The residue stops improving before the integrators settle to 1 mV at 85 C, and the
-two codes of margin cover that (design note "Trim residue").
+every usable code. The code programmed is three codes above the knee, or the highest usable code
+below that. The residue is flat over the last four codes at ss, 1.08 V and stops improving before
+the integrators settle to 1 mV at -20 C and 85 C. A die of the locked mismatch draw needed up to
+three codes above its knee, so three codes of margin are taken, which puts every die at the top
+code at ss (design note "Trim residue", sections 3 and 6).
 
 In simulation the residue of each code is predicted by the model in model/residue.py from two
 transistor runs of the die at that code (steps of both signs, so that offsets drop out), and

@@ -97,3 +97,9 @@ measured no flow row: the flow bench's make of the stock flow inherited the pare
 through MAKEFLAGS, ran the flow's steps out of order and stopped on a missing floorplan SDC.
 Run alone through signoff, the same bench had passed. flow/ctrl_flow.sh now drops MAKEFLAGS,
 MFLAGS and MAKELEVEL before it calls the flow, and the bench was checked again under make -j2.
+
+## A test that read the row order
+
+With the lock's rows reordered so that the modulator rows come first, the test of the datasheet
+tables failed: it looked for the settling row as row 1 of the generated table. The order is the
+lock's, so the test now looks for the row by its name.
