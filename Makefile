@@ -34,12 +34,13 @@ $(BUILD)/phases/swap.spice: benches/phases.py
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-# The unit tests run beside sign-off, whose model and modulator runs take longest.
+# The unit tests run beside sign-off, whose model and modulator runs take longest,
+# at a lower priority, as the shorter benches do.
 test: build
 	$(MAKE) --no-print-directory -j2 unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	nice -n 10 $(PYTHON) -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)

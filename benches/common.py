@@ -193,6 +193,16 @@ def comparator_state(instance, outp, outn, vdd, bit):
 # ---------------------------------------------------------------------------
 # Running ngspice
 # ---------------------------------------------------------------------------
+# The four 288-clock modulator runs set the length of a whole sign-off run, so
+# every shorter bench lowers its own priority, and that of each deck it
+# starts, to give way to them. Nothing a bench prints depends on it.
+GIVE_WAY = 10
+
+
+def give_way():
+    os.nice(GIVE_WAY)
+
+
 def run(corner, name, lines, minutes=30):
     """Run one deck in the corner's folder and return its log; any failure raises.
 

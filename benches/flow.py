@@ -210,6 +210,7 @@ def layout_violations(work):
 
 
 def main():
+    common.give_way()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow").resolve()
     work = folder / "orfs"
     start = time.monotonic()

@@ -11,6 +11,7 @@ from model import modulator
 
 
 def main():
+    common.give_way()
     corner = common.corner()
     found = trim.trim(corner)
     extra = blocks.parameters(corner, found.code)

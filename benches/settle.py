@@ -200,6 +200,7 @@ def yield_pass(settle_times):
 
 
 def main():
+    common.give_way()
     corner = common.corner()
     found = trim.trim(corner)
     figures = sample_bench(corner, found.code) if corner.seed else corner_bench(corner, found.code)

@@ -76,6 +76,7 @@ def settle_time(time, columns, starts):
 
 
 def main():
+    common.give_way()
     corner = common.corner()
     found = trim.trim(corner)
     times = {}
