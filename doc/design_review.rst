@@ -288,3 +288,53 @@ worse of the two.
        corner.
      - Two modulator runs with different stop times give the same first 8 conversions; the
        modulator bench at ss_cold.
+
+4 Review of the landed design
+=============================
+
+The landed design was reviewed again against its CI runs, a second draw of 20 mismatch samples
+and a settle run at a corner outside the locked ones. R26 comes from the review of the layout
+plan, which also holds R22 to R25 for the drawn core. The settle figures below are those of the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - With the rows in the specification's order the four modulator runs started 7 to 18 minutes
+       into the check, and the whole CI run took 102 minutes on one machine, with the drawn core's
+       DRC, LVS, extraction and analog configuration still to come.
+     - row
+     - The locked rows list the modulator first, so its four runs start at once, and the
+       shorter benches and the unit tests run at a lower scheduling priority beside them. The
+       analog configuration of the drawn core is to run beside the models configuration at the
+       lowest priority, with the extracted slowdown measured on a 32-clock pilot first; that part
+       comes with the drawn core.
+     - The CI run of commit 3bbd9ab: 86 minutes, the modulator runs ending 71 to 79 minutes in
+       (design note "CPU time of the modulator run", section 7; the README's CPU table).
+   * - R27
+     - The low-voltage yield passed at exactly 19 of 20 on the locked draw and on a second draw,
+       each failing die trimmed below code 15, because the residue is flat over codes 11 to 15 at
+       27 C and two codes above its knee were not enough.
+     - blocks
+     - The code is taken three codes above the knee. On the locked draw a die needed up to three
+       (sample 7: knee 12, code 14 misses and code 15 settles in 29.3 ns). A residue read at 30 or
+       25 ns and a dead zone clamped at zero were tried and left sample 7 at code 14 (design note
+       "Trim residue", sections 3 and 6). Not reviewed.
+     - ``settle.yield_pass`` over the locked draw in CI; ``make mc`` over three draws of 20 with
+       every die listed (0 of 60 missed, design note "Trim residue", section 4); ``make codes``.
+   * - R28
+     - At sf, 1.08 V, 85 C the settle bench printed ``ring_mv = 0.007`` and sign-off refused to judge
+       the ringing row, taking a figure seventy times under its limit for one without its unit
+       prefix.
+     - row
+     - The settle bench lists ``ring_mv``, ``reset_ring_mv``, their ``_int1`` and ``_int2`` forms
+       and the samples' ``ring_cold_mv`` and ``ring_hot_mv`` in ``as_printed``.
+     - ``settle.ring_mv`` judged at every corner in the CI run of commit 3bbd9ab, down to
+       0.002 mV at tt and 0.012 mV at ss_hot and ff_hot.

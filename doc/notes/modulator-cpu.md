@@ -181,3 +181,24 @@ d7d48ef. The deck is still over the plan's 45 CPU minutes a corner (cpu_budgets 
 signoff/pending). Section 5 found most points in the first nanosecond after each instant, on
 the deck before these changes; the split was not measured again, and the next steps are those of
 section 5.
+
+## 7 Modulator rows first
+
+With the rows in the specification's order, the CI run of commit 02078dc took 102 minutes, and
+the four modulator runs began 7 to 18 minutes into the check. The locked rows now list the
+modulator first, so sign-off starts those four runs at once. The settle, start-up and model
+benches, the flow bench and the unit tests also lower their own scheduling priority by 10, so
+that when every core is busy the modulator decks, which set the end of the check, are not slowed
+by the shorter runs beside them. No figure depends on that, and the CPU that each bench prints
+is unchanged.
+
+The CI run of commit 3bbd9ab (`.ci/run` on a fresh clone with an empty HOME, on 8 cores) took
+86 minutes (5176 s): 4712 s for the specification check and 454 s for the planted faults. The
+modulator runs started 10 s into the check, took 65.0 to 72.9 CPU minutes at the trimmed codes
+(tt 14, ss 15, ff 15) and ended 71 to 79 minutes into it, so their decks ran at about 0.9 of a
+core each. During the run the machine showed about 15% of its CPU time stolen by the host, and
+the other runs of the check ended before the modulators did. The modulator's own CPU is still
+over the plan's 45 minutes a corner, and a run with the drawn core adds DRC, LVS, extraction, the
+analog configuration and a slower extracted netlist, so 4 minutes of slack are not enough for
+it. The next steps are those of section 5, and a trim that runs both signs of a code in one
+ngspice session, which would save the 4.5 s of set-up of each trim deck.
