@@ -118,9 +118,9 @@ the part stands in ``signoff/pending``.
      - blocks
      - r(c) is the in-band noise plus distortion of dout against the tester's -6 dBFS tone, with
        the integration ending at 35 ns. In simulation the model predicts it from the die's settle
-       runs at 27 C. The code is taken two codes above the search's knee, because the residue is
-       flat where the integrators still miss the settling row at 85 C (design note "Trim
-       residue").
+       runs at 27 C. The code is taken two codes above the search's knee (three since R27),
+       because the residue is flat where the integrators still miss the settling row at 85 C
+       (design note "Trim residue").
      - ``benches/trim.py`` in every corner bench; ``make trim`` on the nominal die at each corner;
        ``tests/test_trim.py`` for the search and the margin.
    * - S2
@@ -173,7 +173,7 @@ reviewed.
        sent the search as low as code 1.
      - row
      - The residue is read at 35 ns of integration, the code is taken two codes above the knee
-       within the usable codes, and every code runs with steps of both signs so that offsets
+       (three since R27) within the usable codes, and every code runs with steps of both signs so that offsets
        drop out (design note "Trim residue"). This change has not been reviewed.
      - ``tests/test_trim.py`` (margin cases); ``settle.code``, ``knee_code`` and
        ``settle.yield_pass`` over the 20 samples.

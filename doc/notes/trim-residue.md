@@ -30,7 +30,7 @@ sign only.
 The binary search follows the plan: the sign of r(c+1) - r(c), ties within the larger phase
 scatter of the two codes going lower, one code of guard below a ringing code, and unusable codes
 scored as the largest usable score plus 1 plus c. Its result is the knee of the curve. The code
-used is two codes above the knee, as long as those codes are usable (section 3). Every corner
+used is three codes above the knee, as long as those codes are usable (section 3). Every corner
 bench runs the trim afresh and prints code, knee_code, residue_db, the errors and offsets at the
 code, and residue_untrimmed_db, the residue at code 0 (the code at power-up, read from one sign).
 
