@@ -38,15 +38,15 @@ def read_sample(folder):
 
 def read_draw(run):
     """Every sample of one sign-off run folder of the settle bench, by sample number."""
-    folders = sorted((path for path in (pathlib.Path(run) / "spec/settle").glob("*_sample_*") if path.is_dir()),
-                     key=lambda path: int(SAMPLE.search(path.name)[1]))
+    folders = sorted((int(SAMPLE.search(path.name)[1]), path)
+                     for path in (pathlib.Path(run) / "spec/settle").glob("*_sample_*") if path.is_dir())
     if not folders:
         raise DrawError(f"{run} holds no sample of the settle bench")
     # another draw numbers its samples from another start (10001 for --seed 1)
-    numbers = [int(SAMPLE.search(path.name)[1]) for path in folders]
+    numbers = [number for number, _ in folders]
     if numbers != list(range(numbers[0], numbers[0] + len(numbers))):
         raise DrawError(f"{run} lacks samples: it holds {numbers}")
-    return {number: read_sample(path) for number, path in zip(numbers, folders)}
+    return {number: read_sample(path) for number, path in folders}
 
 
 # ---------------------------------------------------------------------------

@@ -43,7 +43,7 @@ def starts():
     return first, first + MEASURED * phases.PERIOD_NS * 1e-9
 
 
-def simulate(corner, step_set, temp, code):
+def simulate(corner, step_set, temp, code, name=None):
     """One run of the chain whose measured integration lasts STRETCH phase lengths.
 
     The circuit cannot know that the phase will be held, so up to 40 ns the
@@ -54,7 +54,7 @@ def simulate(corner, step_set, temp, code):
     plan = steps.plan(*STEP_SETS[step_set])
     _, measured = starts()
     stop = measured + (PHASE_NS * STRETCH + 0.5) * 1e-9
-    name = f"settle_{step_set}_{temp:g}C"
+    name = name or f"settle_{step_set}_{temp:g}C"
     changes = phases.transitions(MEASURED + 1, hold_from=MEASURED)
     lines = macro.deck(corner, corner.header_at(temp), code, changes, stop, SAVED, f"{name}.txt",
                        int1_input=plan.int1_input, int1_preset=plan.int1_preset, int2_preset=plan.int2_preset,
