@@ -6,15 +6,19 @@ LONG     := benches/typical.toml
 PYTHON   ?= python3
 BUILD    := build
 CTRL     := $(BUILD)/ctrl
+ANALOG   := signoff/cint1.toml
+LAYOUT   := $(BUILD)/layout
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
-.PHONY: all build test unit signoff typical pilot corners layout mc trim codes model datasheet clean
+.PHONY: all build test unit signoff analog typical pilot corners layout mc trim codes model datasheet clean
 
 all: build
 
 # ---------------------------------------------------------------------------
 # Controller views
 # ---------------------------------------------------------------------------
-build: $(CTRL)/ctrl_cosim.vvp $(CTRL)/ctrl_cells.spice $(BUILD)/phases/swap.spice
+build: $(CTRL)/ctrl_cosim.vvp $(CTRL)/ctrl_cells.spice $(BUILD)/phases/swap.spice $(BUILD)/phases/swap_start.spice \
+       $(LAYOUT)/cint1.gds $(LAYOUT)/trimladder.gds
 
 $(CTRL)/ctrl_cosim.vvp: rtl/ctrl.sv rtl/ctrl_cosim.sv
 	mkdir -p $(CTRL)
@@ -25,25 +29,44 @@ $(CTRL)/ctrl_cells.spice: rtl/ctrl.sv flow/synth_ctrl.tcl
 	yosys -q -c flow/synth_ctrl.tcl > $(CTRL)/synth.log
 
 # ---------------------------------------------------------------------------
+# Drawn cells
+# ---------------------------------------------------------------------------
+$(LAYOUT)/cint1.gds: layout/cint1.py layout/ringamp.py layout/cint_drive.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -r layout/cint1.py > $(LAYOUT)/cint1.log
+
+$(LAYOUT)/trimladder.gds: layout/trimladder.py
+	mkdir -p $(LAYOUT)
+	$(KLAYOUT) -r layout/trimladder.py > $(LAYOUT)/trimladder.log
+
+# ---------------------------------------------------------------------------
 # Bench phase sources
 # ---------------------------------------------------------------------------
 $(BUILD)/phases/swap.spice: benches/phases.py
 	mkdir -p $(BUILD)/phases
 	$(PYTHON) benches/phases.py --conversions 4 --buffers > $@
 
+$(BUILD)/phases/swap_start.spice: benches/swap_start.py benches/common.py
+	mkdir -p $(BUILD)/phases
+	$(PYTHON) benches/swap_start.py > $@
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-# The unit tests run beside sign-off, whose model and modulator runs take longest,
-# at a lower priority, as the shorter benches do.
+# The unit tests and the drawn integrator's configuration run beside the
+# models configuration, whose modulator runs take longest, at a lower priority
+# and on fewer cores, so they take only what it leaves idle.
 test: build
-	$(MAKE) --no-print-directory -j2 unit signoff
+	$(MAKE) --no-print-directory -j3 unit signoff analog
 
 unit:
 	nice -n 10 $(PYTHON) -m pytest -q tests
 
 signoff: build
 	signoff run $(CONFIG)
+
+analog: build
+	nice -n 19 signoff run -j 2 $(ANALOG)
 
 # ---------------------------------------------------------------------------
 # Specification jobs
@@ -80,9 +103,14 @@ mc: build
 	$(PYTHON) benches/mc_table.py $(addprefix $(BUILD)/mc/draw,$(MC_DRAWS)) || status=1; \
 	exit $$status
 
-layout:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# DRC (one thread), LVS and extraction of both drawn cells, then the
+# figures of the drawn core: area, extracted wiring on the virtual grounds and
+# outputs, and settling of the extraction against the schematic.
+layout: build
+	signoff run $(ANALOG) --only drc,lvs,pex --out $(LAYOUT)/checks
+	signoff sim $(ANALOG) cint1_settle --out $(LAYOUT)/extracted
+	signoff sim $(ANALOG) cint1_settle --schematic --out $(LAYOUT)/schematic
+	$(PYTHON_EXE) layout/figures.py $(LAYOUT)
 
 # ---------------------------------------------------------------------------
 # Datasheet curves and tables from a sign-off run folder

@@ -220,6 +220,73 @@ def ground_group(stage, level, net_parts, dac_parts):
     return lines, [(f"int{stage}_ground_i", f"vdrive_{label}p", f"drive_{label}p", None)]
 
 
+# int1 is measured as a whole cint1 from the netlist that the benches simulate,
+# its extraction or its schematic, with sources tied to its inner plates. With
+# hold low every switch of the network and the DAC is open, so a plate driven
+# against a plate held sees exactly the capacitance between the two nets.
+CINT1_PORTS = ("vip vin vqp vqn oip oin oqp oqn di dib dq dqb hold st0 st1 st2 st3 phi_int samp_top samp_bot "
+               "vrefp vrefn vtgn vtgp vocm vdd vss").split()
+
+
+def whole_int1(corner, label, high, tied):
+    """A cint1 with the named logic ports high and the rest low; tied maps ports to nodes of the deck."""
+    logic_ports = CINT1_PORTS[8:20]
+    wiring = {port: "vdd" if port in high else "0" for port in logic_ports}
+    wiring |= {port: "mid" for port in CINT1_PORTS[0:4]} | {port: "vocm" for port in CINT1_PORTS[4:8]}
+    wiring |= {"vrefp": "refp", "vrefn": "refn", "vtgn": "tgn", "vtgp": "tgp", "vocm": "vocm", "vdd": "vdd",
+               "vss": "0"} | tied
+    return f"{label} {' '.join(wiring[port] for port in CINT1_PORTS)} cint1"
+
+
+def int1_plates(corner):
+    """int1's sampling, pair and DAC capacitors, each between a driven plate and a sensed one.
+
+    Every plate of each copy is held by a source, so no node floats, and the
+    sensed current is that of the two plates' own capacitance alone.
+    """
+    lines, measured = ["* int1: every capacitor on a whole cint1, switches open, every plate held"], []
+    plates = [("sampling", side, "xnet", f"t{side}", f"b{side}", "mid") for side in SIDES]
+    plates += [("pair", f"{pair}{polarity}", "xnet", f"{pair}{polarity}g", f"{pair}{polarity}o", "vocm")
+               for pair in "ab" for polarity in "pn"]
+    plates += [("dac", side, "xdac", f"t{side}", f"b{side}", "mid") for side in SIDES]
+    held = {(block, top): "vocm" for _, _, block, top, _, _ in plates}
+    held |= {(block, bottom): level for _, _, block, _, bottom, level in plates}
+    for kind, name, block, top, bottom, level in plates:
+        label = f"c1{kind[0]}{name}"
+        instance = f"x{label}"
+        lines.append(whole_int1(corner, instance, (), {}))
+        for (plate_block, plate), plate_level in held.items():
+            node = common.inner(corner, instance, f"{plate_block}.{plate}", cint1=True)
+            if (plate_block, plate) == (block, bottom):
+                lines.append(f"vdrive_{label} {node} 0 dc {{level_{plate_level}}} ac 1")
+            elif (plate_block, plate) == (block, top):
+                lines.append(f"vsense_{label} {node} 0 dc {{level_{plate_level}}}")
+            else:
+                lines.append(f"vhold_{label}_{plate_block[1:]}_{plate} {node} 0 dc {{level_{plate_level}}}")
+        measured.append((f"int1_{kind}_{name}", f"vsense_{label}", common.inner(corner, instance, f"{block}.{bottom}", cint1=True),
+                         common.inner(corner, instance, f"{block}.{top}", cint1=True)))
+    return lines, measured
+
+
+def int1_ground(corner):
+    """int1's I virtual ground while integrating in swap state 0, driven against its twin.
+
+    The ring amplifiers' first gates follow their virtual grounds, so no
+    current flows through the input capacitors, which the model takes apart.
+    """
+    label = "g1"
+    instance = f"x{label}"
+    node = lambda path: common.inner(corner, instance, path, cint1=True)
+    lines = ["* int1: I virtual ground",
+             whole_int1(corner, instance, ("di", "dq", "hold", "st0", "phi_int"), {"dib": "0", "dqb": "0"})]
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += [f"vdrive_{label}{side} {node(f'gi{side}')} 0 dc {{level_vocm}} ac {sign}",
+                  f"vfollow_{label}{side} {node(f'xampi.xh{side}.g')} 0 dc {{level_mid}} ac {sign}",
+                  f"vhold_{label}{side} {node(f'gq{side}')} 0 dc {{level_vocm}}",
+                  f"lbottom_{label}{side} mid {node(f'xnet.bi{side}')} {TIE_HENRY:g}"]
+    return lines, [("int1_ground_i", f"vdrive_{label}p", node("gip"), None)]
+
+
 def capacitance_deck(corner):
     """The .ac deck of every capacitor of int1, int2 and the ring amplifier, and the names it prints."""
     lines = common.includes(corner, levels=False) + [
@@ -230,23 +297,22 @@ def capacitance_deck(corner):
         "vvocm    vocm  0  {level_vocm}",
         "vmid     mid   0  {level_mid}",
         "vrefp    refp  0  {level_refp}",
-        "vrefn    refn  0  {level_refn}"]
+        "vrefn    refn  0  {level_refn}",
+        "vtgn     tgn   0  {0.625*vdd}",
+        "vtgp     tgp   0  {0.375*vdd}"]
     measured = []
-    for stage in STAGES:
-        net_parts = integrator_part(stage, "xnet", "cint_net", NET_PORTS)
-        dac_parts = integrator_part(stage, "xdac", "refdac", DAC_PORTS)
-        # int1 samples around vdd/2, int2 around vocm (int1's outputs)
-        level = "mid" if stage == 1 else "vocm"
-        for group, found in (sampling_group(stage, level, net_parts), pair_group(stage, level, net_parts),
-                             dac_group(stage, dac_parts), ground_group(stage, level, net_parts, dac_parts)):
-            lines += group
-            measured += found
+    net_parts = integrator_part(2, "xnet", "cint_net", NET_PORTS)
+    dac_parts = integrator_part(2, "xdac", "refdac", DAC_PORTS)
+    # int2 samples around vocm, int1's outputs
+    for group, found in (int1_plates(corner), int1_ground(corner),
+                         sampling_group(2, "vocm", net_parts), pair_group(2, "vocm", net_parts),
+                         dac_group(2, dac_parts), ground_group(2, "vocm", net_parts, dac_parts)):
+        lines += group
+        measured += found
 
     # The ring amplifier's capacitors end on an inner node, so their current
     # is read across the 55 mohm that the kit puts in series with each MIM.
     lines += ["* ring amplifier in reset, vocm driven, dead-zone gates as at code 0",
-              "vtgn     tgn   0  {0.625*vdd}",
-              "vtgp     tgp   0  {0.375*vdd}",
               "vdrive_r drive_r 0 dc {level_vocm} ac 1",
               "xr       inp_r inn_r outp_r outn_r tgn tgp drive_r vdd 0 vdd 0 ringamp"]
     inner = []
@@ -296,8 +362,8 @@ RESET       = ("st0",)
 HALVES      = [(stage, path, side) for stage in STAGES for path in "iq" for side in "pn"]
 
 
-def gate(stage, path, side):
-    return f"xdut.xint{stage}.xamp{path}.xh{side}.g"
+def gate(corner, stage, path, side):
+    return common.inner(corner, f"xdut.xint{stage}", f"xamp{path}.xh{side}.g")
 
 
 def held(high):
@@ -355,10 +421,10 @@ def reset_deck(corner, code, capacitors):
     terms = []
     for side, sign in (("p", 1), ("n", -1)):
         ratio = 1 + capacitors[f"ringamp_cmfb_{side}"] / capacitors[f"ringamp_input_{side}"]
-        terms += [(sign * ratio, gate(1, "i", side)), (-sign, f"xdut.xint1.gi{side}")]
+        terms += [(sign * ratio, gate(corner, 1, "i", side)), (-sign, f"xdut.xint1.gi{side}")]
     control = [".control", "op", "let reset_vocm = v(xdut.vocm)", "print reset_vocm"]
     for stage, path, side in HALVES:
-        control += [f"let rest{stage}{path}{side} = v({gate(stage, path, side)})", f"print rest{stage}{path}{side}"]
+        control += [f"let rest{stage}{path}{side} = v({gate(corner, stage, path, side)})", f"print rest{stage}{path}{side}"]
     return (macro_lines(corner, code, RESET) + ["* charge on int1's I first gates, as volts on the virtual ground"]
             + probe("island", terms) + control + noise_lines("island", "reset_rms") + [".endc"])
 
@@ -379,16 +445,17 @@ def integration_deck(corner, code, capacitors, rests, vocm):
         key = f"{stage}{path}{side}"
         level = "vinip" if stage == 1 else "xdut.vocm"
         lines += [f"vshift{key} xdut.o{key} shift{key} {vocm - rests[key]:.6g}",
-                  f"ltie{key} shift{key} {gate(stage, path, side)} {TIE_HENRY:g}",
+                  f"ltie{key} shift{key} {gate(corner, stage, path, side)} {TIE_HENRY:g}",
                   f"lground{key} xdut.vocm xdut.xint{stage}.g{path}{side} {TIE_HENRY:g}",
-                  f"lbottom{key} {level} xdut.xint{stage}.xnet.b{path}{side} {TIE_HENRY:g}"]
+                  f"lbottom{key} {level} {common.inner(corner, f'xdut.xint{stage}', f'xnet.b{path}{side}')} {TIE_HENRY:g}"]
 
     reference = mean(capacitors["int1_sampling_ip"], capacitors["int1_sampling_in"])
     terms = []
     for block, kind in (("xnet", "sampling"), ("xdac", "dac")):
         for side, sign in (("p", 1), ("n", -1)):
             weight = sign * capacitors[f"int1_{kind}_i{side}"] / reference
-            terms += [(weight, f"xdut.xint1.{block}.ti{side}"), (-weight, f"xdut.xint1.{block}.bi{side}")]
+            terms += [(weight, common.inner(corner, "xdut.xint1", f"{block}.ti{side}")),
+                      (-weight, common.inner(corner, "xdut.xint1", f"{block}.bi{side}"))]
     control = [".control", "op", "let integration_out = v(xdut.o1ip)-v(xdut.vocm)",
                "let integration_bits = v(di)-v(xdut.bib)", "print integration_out", "print integration_bits"]
     return (lines + ["* charge on int1's I sampling and DAC plates, as input volts"] + probe("charge", terms)

@@ -15,7 +15,9 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-LEVELS = ["circuits/cint_drive.spice", "circuits/cint1.spice", "circuits/cint2.spice", "circuits/qbpdsm.spice"]
+# cint1 is a listed cell and comes from the netlist that signoff gives, its
+# extraction or its schematic, never from a level file here
+LEVELS = ["circuits/cint2.spice", "circuits/qbpdsm.spice"]
 # vocm is tap 9 of the 40-segment trim ladder
 VOCM = 0.225
 
@@ -73,6 +75,56 @@ def corner():
     return Corner(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                   pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), folder,
                   os.environ.get("SIGNOFF_SEED", ""))
+
+
+# ---------------------------------------------------------------------------
+# Nodes inside the drawn integrator
+# ---------------------------------------------------------------------------
+# The extraction of cint1 is flat, so the schematic's xnet/apg is its net
+# xnet_apg. Every preset and probe inside int1 takes its name from inner().
+DRAWN = "xint1"
+FLAT = {}
+
+
+def drawn(corner):
+    """The nets of cint1 where the corner's netlist holds its extraction (flat), or None for its schematic."""
+    if corner.netlist not in FLAT:
+        text = corner.netlist.read_text()
+        found = re.search(r"(?ims)^\.subckt\s+cint1\s.*?^\.ends", text)
+        if not found:
+            raise SimulationError(f"{corner.netlist} holds no cint1")
+        body = re.sub(r"\n\+", " ", found[0])
+        FLAT[corner.netlist] = None if re.search(r"(?im)^xnet\s", body) else set(body.lower().split())
+    return FLAT[corner.netlist]
+
+
+def node_name(instance, path, flat, cint1=False):
+    """The node path (xnet.apg) inside an integrator instance, flattened where flat and the instance is a cint1.
+
+    An instance named xint1 is always int1; a bench's own copies of cint1 say so with cint1.
+    """
+    if flat and (cint1 or instance.split(".")[-1] == DRAWN):
+        return f"{instance}.{path.replace('.', '_')}"
+    return f"{instance}.{path}"
+
+
+def inner(corner, instance, path, cint1=False):
+    """The node path inside an integrator instance on the corner's netlist.
+
+    A source tied to a name that the netlist lacks would make a node of its
+    own without a word from ngspice, so a flat name must be a net of cint1.
+    """
+    nets = drawn(corner)
+    name = node_name(instance, path, nets is not None, cint1)
+    flat = path.replace(".", "_")
+    if nets is not None and name.endswith(flat) and flat.lower() not in nets:
+        raise SimulationError(f"the extracted cint1 has no net {flat}")
+    return name
+
+
+def int1_probe(corner, instance="xdut.xint1"):
+    """A plate of int1 that every deck saves, so a run on the wrong netlist stops with 'no such vector'."""
+    return f"v({inner(corner, instance, 'xnet.apg')})"
 
 
 def includes(corner, header=None, levels=True):
@@ -156,9 +208,10 @@ def split_clock(corner, reset_ns, stretch, active_ns, stop_ns):
             ".model clock_merge d_or(rise_delay=1p fall_delay=1p)"])
 
 
-def empty_pairs(instance, vocm):
+def empty_pairs(corner, instance, vocm):
     """.ic lines that start every integrating pair with no charge, both plates at vocm."""
-    nodes = [f"v({instance}.xnet.{pair}{side}{plate})" for pair in "ab" for side in "pn" for plate in "go"]
+    nodes = [f"v({inner(corner, instance, f'xnet.{pair}{side}{plate}')})" for pair in "ab" for side in "pn"
+             for plate in "go"]
     return [".ic " + " ".join(f"{node}={vocm:.6g}" for node in nodes)]
 
 
@@ -169,15 +222,16 @@ def empty_pairs(instance, vocm):
 # so their plates float on leakage alone. At ss and -20 C that left the
 # operating point singular, and the comparators' SR latches sat at their
 # balance point. Every such node is therefore given its value here.
-def integrator_plates(instance, vdd):
+def integrator_plates(corner, instance, vdd):
     """.ic lines for one integrator: empty pairs, sampled zero, DAC plates at rest."""
     vocm, vcm = VOCM * vdd, vdd / 2
-    tops = [f"{instance}.{block}.t{path}" for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
-    bottoms = [f"{instance}.{block}.b{path}" for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
-    pairs = [f"{instance}.xnet.{pair}{side}{plate}" for pair in "ab" for side in "pn" for plate in "go"]
+    node = lambda path: inner(corner, instance, path)
+    tops = [node(f"{block}.t{path}") for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
+    bottoms = [node(f"{block}.b{path}") for block in ("xnet", "xdac") for path in ("ip", "in", "qp", "qn")]
+    pairs = [node(f"xnet.{pair}{side}{plate}") for pair in "ab" for side in "pn" for plate in "go"]
     # series nodes between the DAC's phase and bit switches
-    upper = [f"{instance}.xdac.mp{k}{path}" for k in (1, 2) for path in "iq"]
-    lower = [f"{instance}.xdac.mn{k}{path}" for k in (1, 2) for path in "iq"]
+    upper = [node(f"xdac.xsw.mp{k}{path}") for k in (1, 2) for path in "iq"]
+    lower = [node(f"xdac.xsw.mn{k}{path}") for k in (1, 2) for path in "iq"]
     values = {node: vocm for node in tops + pairs} | {node: vcm for node in bottoms}
     values |= {node: vcm + 0.2 for node in upper} | {node: vcm - 0.2 for node in lower}
     return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]

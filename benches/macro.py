@@ -51,32 +51,31 @@ def top():
             "+ hold1 hold2 st0 st1 st2 st3 phi_int samp_top samp_bot cmp_clk di dq vdd 0 qbpdsm"]
 
 
-def presets(vdd, int1_preset=0j, int2_preset=0j, bits=complex(-1, -1)):
+def presets(corner, int1_preset=0j, int2_preset=0j, bits=complex(-1, -1)):
     """.ic lines for the first conversion: empty pairs, charged input plates, equalised DACs and set latches.
 
     The operating point of these decks can fail, and a failed one leaves the
     comparator latches at their balance point, so every latch and plate that
     holds state is set here.
     """
+    vdd = corner.vdd
     vocm = common.VOCM * vdd
     nodes = {}
     for stage in (1, 2):
-        instance = f"xdut.xint{stage}"
+        node = lambda path: common.inner(corner, f"xdut.xint{stage}", path)
         for pair in "ab":
             for side in "pn":
                 for plate in "go":
-                    nodes[f"{instance}.xnet.{pair}{side}{plate}"] = vocm
+                    nodes[node(f"xnet.{pair}{side}{plate}")] = vocm
         for path in "iq":
             for side in "pn":
-                nodes[f"{instance}.xnet.t{path}{side}"] = vocm
-                nodes[f"{instance}.xdac.t{path}{side}"] = vocm
-                nodes[f"{instance}.xdac.b{path}{side}"] = vdd / 2
-    for path, value in (("i", int1_preset.real), ("q", int1_preset.imag)):
-        nodes[f"xdut.xint1.xnet.b{path}p"] = vdd / 2 + value / 2
-        nodes[f"xdut.xint1.xnet.b{path}n"] = vdd / 2 - value / 2
-    for path, value in (("i", int2_preset.real), ("q", int2_preset.imag)):
-        nodes[f"xdut.xint2.xnet.b{path}p"] = vocm + value / 2
-        nodes[f"xdut.xint2.xnet.b{path}n"] = vocm - value / 2
+                nodes[node(f"xnet.t{path}{side}")] = vocm
+                nodes[node(f"xdac.t{path}{side}")] = vocm
+                nodes[node(f"xdac.b{path}{side}")] = vdd / 2
+    for stage, preset, level in ((1, int1_preset, vdd / 2), (2, int2_preset, vocm)):
+        for path, value in (("i", preset.real), ("q", preset.imag)):
+            nodes[common.inner(corner, f"xdut.xint{stage}", f"xnet.b{path}p")] = level + value / 2
+            nodes[common.inner(corner, f"xdut.xint{stage}", f"xnet.b{path}n")] = level - value / 2
     for path, value in (("i", bits.real), ("q", bits.imag)):
         high, low = LATCHES[path]
         nodes[f"xdut.{high}"] = vdd if value > 0 else 0.0
@@ -101,6 +100,6 @@ def deck(corner, header, code, changes, stop_s, saved, table, int1_input=0j, int
     lines += supplies(code, ramp_s) + inputs(int1_input, ramp_s) + top()
     lines += phases.source_lines(changes, rise_ns=ramp_s * 1e9, marks=marks)
     if not ramp_s:
-        lines += presets(corner.vdd, int1_preset, int2_preset, bits)
-    lines += transient(stop_s, max_step_s, saved, table)
+        lines += presets(corner, int1_preset, int2_preset, bits)
+    lines += transient(stop_s, max_step_s, [*saved, common.int1_probe(corner)], table)
     return lines

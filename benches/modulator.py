@@ -46,13 +46,14 @@ def ramped(level, ramp):
     return f"{{{level}}}" if not ramp else f"pwl(0 0 {ramp:.6g} {{{level}}})"
 
 
-def initial_state(vdd, ramp):
+def initial_state(corner, ramp):
     """Both comparators latched on 0 and every plate empty at time zero; with a ramp, everything at 0 V."""
+    vdd = corner.vdd
     if ramp:
         return ["* state at time zero: every node at 0 V with the supply",
-                *common.empty_pairs("xdut.xint1", 0), *common.empty_pairs("xdut.xint2", 0)]
+                *common.empty_pairs(corner, "xdut.xint1", 0), *common.empty_pairs(corner, "xdut.xint2", 0)]
     return ["* state at time zero: both SR latches on bit 0, comparators in reset, every plate empty",
-            *common.integrator_plates("xdut.xint1", vdd), *common.integrator_plates("xdut.xint2", vdd),
+            *common.integrator_plates(corner, "xdut.xint1", vdd), *common.integrator_plates(corner, "xdut.xint2", vdd),
             *common.comparator_state("xdut.xcmpi", "xdut.li", "xdut.lib", vdd, 0),
             *common.comparator_state("xdut.xcmpq", "xdut.lq", "xdut.lqb", vdd, 0)]
 
@@ -81,16 +82,15 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="wa
               "+ c_hold1 c_hold2 c_st0 c_st1 c_st2 c_st3 c_phi_int c_samp_top c_samp_bot",
               "+ c_cmp_clk di dq vdd 0 qbpdsm"]
     lines += common.controller(corner, reset_ns=reset_ns, active_ns=ACTIVE_NS, stop_ns=stop * 1e9)
-    lines += initial_state(corner.vdd, ramp)
-    saved = " ".join(save or SAVED)
+    lines += initial_state(corner, ramp)
+    saved = " ".join([*(save or SAVED), common.int1_probe(corner)])
     # The step limit is 1 ns. The default (0.5 ns) put two points into every
     # quiet nanosecond, a third of the run once the idle clock edges were gone.
-    # XSPICE cuts trtol to 1 in any deck with a digital device; 3 (the SPICE
-    # default is 7) takes 22% less CPU at tt and moved the integrator outputs
-    # by at most 0.13 mV (int1) and 0.57 mV (int2) over 12 conversions, with
-    # the same bits.
+    # XSPICE cuts trtol to 1 in any deck with a digital device. The SPICE
+    # default of 7 took 17% less CPU than 3 on the extracted int1 at tt over 32
+    # clocks, with the same bits and int1's plate within 0.35 mV rms.
     lines += [f".tran 0.5n {stop:.6g} 0 1n", f".save {saved}",
-              ".control", "set xtrtol=3", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata {table} {saved}", ".endc"]
     return lines
 

@@ -3,12 +3,13 @@
 * swap.sp    rotation and DAC-sign check of both integrators
 * ---------------------------------------------------------------------------
 .include ../circuits/ringamp.spice
+.include ../circuits/cint_sw.spice
 .include ../circuits/cint_net.spice
+.include ../circuits/refdac_sw.spice
 .include ../circuits/refdac.spice
 .include ../circuits/strongarm.spice
 .include ../circuits/trimladder.spice
 .include ../circuits/cint_drive.spice
-.include ../circuits/cint1.spice
 .include ../circuits/cint2.spice
 
 * ---------------------------------------------------------------------------
@@ -92,18 +93,10 @@ xwbqb    bqb  0 cparasitic c=8f
 * ---------------------------------------------------------------------------
 * Known start: empty pairs, preset input plates, equalised DAC plates
 * ---------------------------------------------------------------------------
-* int1 plates hold -0.3 + 0.3j V and int2's (after its crossing) 0.1j V
-.ic v(xint1.xnet.apg)={0.225*vdd} v(xint1.xnet.ang)={0.225*vdd} v(xint1.xnet.bpg)={0.225*vdd} v(xint1.xnet.bng)={0.225*vdd}
-+ v(xint1.xnet.apo)={0.225*vdd} v(xint1.xnet.ano)={0.225*vdd} v(xint1.xnet.bpo)={0.225*vdd} v(xint1.xnet.bno)={0.225*vdd}
-+ v(xint1.xnet.tip)={0.225*vdd} v(xint1.xdac.tip)={0.225*vdd} v(xint1.xnet.tin)={0.225*vdd} v(xint1.xdac.tin)={0.225*vdd} v(xint1.xnet.tqp)={0.225*vdd} v(xint1.xdac.tqp)={0.225*vdd} v(xint1.xnet.tqn)={0.225*vdd} v(xint1.xdac.tqn)={0.225*vdd}
-+ v(xint1.xdac.bip)={vdd/2} v(xint1.xdac.bin)={vdd/2} v(xint1.xdac.bqp)={vdd/2} v(xint1.xdac.bqn)={vdd/2}
-+ v(xint2.xnet.apg)={0.225*vdd} v(xint2.xnet.ang)={0.225*vdd} v(xint2.xnet.bpg)={0.225*vdd} v(xint2.xnet.bng)={0.225*vdd}
-+ v(xint2.xnet.apo)={0.225*vdd} v(xint2.xnet.ano)={0.225*vdd} v(xint2.xnet.bpo)={0.225*vdd} v(xint2.xnet.bno)={0.225*vdd}
-+ v(xint2.xnet.tip)={0.225*vdd} v(xint2.xdac.tip)={0.225*vdd} v(xint2.xnet.tin)={0.225*vdd} v(xint2.xdac.tin)={0.225*vdd} v(xint2.xnet.tqp)={0.225*vdd} v(xint2.xdac.tqp)={0.225*vdd} v(xint2.xnet.tqn)={0.225*vdd} v(xint2.xdac.tqn)={0.225*vdd}
-+ v(xint2.xdac.bip)={vdd/2} v(xint2.xdac.bin)={vdd/2} v(xint2.xdac.bqp)={vdd/2} v(xint2.xdac.bqn)={vdd/2}
-+ v(xint1.xnet.bip)={vdd/2-0.15} v(xint1.xnet.bin)={vdd/2+0.15} v(xint1.xnet.bqp)={vdd/2+0.15} v(xint1.xnet.bqn)={vdd/2-0.15}
-+ v(xint2.xnet.bip)={0.225*vdd} v(xint2.xnet.bin)={0.225*vdd} v(xint2.xnet.bqp)={0.225*vdd+0.05} v(xint2.xnet.bqn)={0.225*vdd-0.05}
-+ v(li)=0 v(lib)={vdd} v(lq)=0 v(lqb)={vdd}
+* int1 plates hold -0.3 + 0.3j V and int2's (after its crossing) 0.1j V. The
+* lines name int1's nodes as its extraction does (xnet_apg), and are written
+* by make build.
+.include build/phases/swap_start.spice
 
 * ---------------------------------------------------------------------------
 * Outputs 35 ns into each conversion against the ideal loop
@@ -114,10 +107,12 @@ xwbqb    bqb  0 cparasitic c=8f
 *   n = 2:  X1 = +0.10000 -0.23333j   X2 = +0.20000 -0.15000j
 *   n = 3:  X1 = +0.30000 +0.30000j   X2 = -0.20000 +0.25000j
 .tran 0.2n 370n
-.save v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn)
+* a plate of the extracted int1 is saved, so the deck stops on any other netlist
+.save v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn) v(xint1.xnet_apg)
 .option reltol=1e-4 klu
 .control
 run
+let int1_plate = v(xint1.xnet_apg)
 let d1i = v(o1ip) - v(o1in)
 let d1q = v(o1qp) - v(o1qn)
 let d2i = v(o2ip) - v(o2in)

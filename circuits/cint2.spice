@@ -19,4 +19,10 @@ xdac    gip gin gqp gqn dqb dq di dib phi phib stop sbot sbotb vrefp vrefn vocm 
 
 xampi   gip gin oip oin vtgn vtgp vocm rst rstb vdd vss ringamp
 xampq   gqp gqn oqp oqn vtgn vtgp vocm rst rstb vdd vss ringamp
+
+* ring amplifiers' output wiring, which the drawn int1 takes from its extraction
+xwaoip  oip vss cparasitic c=4f
+xwaoin  oin vss cparasitic c=4f
+xwaoqp  oqp vss cparasitic c=4f
+xwaoqn  oqn vss cparasitic c=4f
 .ends cint2

@@ -38,9 +38,6 @@ xrin      inp   rst   vocm  vss  sg13_lv_nmos  w=6u    l=0.13u
 xazn      g     rst   o1    vss  sg13_lv_nmos  w=1u    l=0.13u  $ equal widths cancel most of the charge on g
 xazp      g     rstb  o1    vdd  sg13_lv_pmos  w=1u    l=0.13u
 xro       out   rst   vocm  vss  sg13_lv_nmos  w=1u    l=0.13u  $ output near vocm, full gate drive
-
-xwg       g     vss   cparasitic  c=2f
-xwo       out   vss   cparasitic  c=4f
 .ends ringamp_half
 
 * ---------------------------------------------------------------------------
@@ -69,5 +66,4 @@ xsvc      cmx   rst   vcm   vss  sg13_lv_nmos  w=1u    l=0.13u
 * common-mode charge on it. 600 fF per amplifier keeps the line within a
 * millivolt by the last 5 ns of reset.
 xdvocm    vcm   vss   cap_cmim      w=20u   l=20u
-xwcmx     cmx   vss   cparasitic  c=2f
 .ends ringamp

@@ -222,11 +222,25 @@ def rows_table(folder, config=CONFIG, pending=PENDING):
     return table(["No.", "Row", "Limit", "Worst", "Where", "From", "Status"], lines)
 
 
-def layout_sentence(folder, pending=PENDING):
+def drawn_cells(path=CONFIG):
+    """The cells that the configuration gives a layout, so its benches simulate their extraction."""
+    try:
+        own = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read the configuration {path}: {error}") from None
+    return [cell["name"] for cell in own.get("cell", []) if cell.get("layout")]
+
+
+def layout_sentence(folder, pending=PENDING, config=CONFIG):
     values = run_values(folder)
     extracted = sorted({entry[3] for entries in values.values() for entry in entries} - {"schematic"})
     if extracted:
         return f"Figures marked as an extracted layout come from the netlists {', '.join(extracted)}."
+    drawn = drawn_cells(config)
+    if drawn:
+        return (f"Every transistor-level bench simulates the extraction of {' and '.join(drawn)} beside the "
+                "schematics of the other blocks, and sign-off marks such figures as on the schematic because not "
+                "every block they hold is drawn.")
     reasons = pending_reasons(pending)
     why = ("cint1's layout is not drawn yet (cint1_layout in signoff/pending)" if "cint1_layout" in reasons
            else "no block's layout is extracted in this run")
@@ -239,7 +253,7 @@ def rows_block(folder, label, config=CONFIG, pending=PENDING):
     return "\n".join([
         f"The table below gives every row of the specification and the project's own rows, each with its limit, "
         f"the worst figure of {label} (verdict {verdict}) and the corner where it fell. "
-        f"{layout_sentence(folder, pending)} A row listed in signoff/pending is marked pending with the first "
+        f"{layout_sentence(folder, pending, config)} A row listed in signoff/pending is marked pending with the first "
         "words of its reason, whatever its figure, and a row with no figure in the run says so.",
         "", rows_table(folder, config, pending)])
 
@@ -529,4 +543,4 @@ def layout_caption(folder, label):
     cells, area, violations = (float(found[name][1]) for name in ("cells", "area_um2", "violations"))
     return (f"The controller placed and routed by the kit's stock OpenROAD flow (flow/ctrl_flow.sh), {cells:.0f} cells "
             f"with {area:.0f} um2 of cell area and {violations:.0f} violations, drawn by `doc/layout_curve.py` from the "
-            f"flow's own picture in the flow bench of {label}. cint1 is not drawn yet.")
+            f"flow's own picture in the flow bench of {label}.")

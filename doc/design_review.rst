@@ -338,3 +338,59 @@ schematic.
        and the samples' ``ring_cold_mv`` and ``ring_hot_mv`` in ``as_printed``.
      - ``settle.ring_mv`` judged at every corner in the CI run of commit 3bbd9ab, down to
        0.002 mV at tt and 0.012 mV at ss_hot and ff_hot.
+
+5 Review of the layout plan
+===========================
+
+The plan for the drawn core was reviewed before the layout was drawn. Findings R22 to R25 are
+those of that review (R26 is in section 4). Each was fixed as below, and the run that shows it
+is named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The extraction is flat, so every preset and probe that named a node inside cint1 by its
+       hierarchy (xnet.apg, xdac.tip, xampi.xhp.g) would have lost it, and ngspice keeps the first
+       of two definitions of a subcircuit, so the include order would have decided which netlist
+       ran.
+     - blocks
+     - cint1 is a listed cell and comes from sign-off's netlist alone; no bench includes
+       circuits/cint1.spice. Every name inside int1 is made by one function of the benches
+       (``common.inner``), which reads the netlist and flattens the name where cint1 is an
+       extraction, and refuses a flat name that the extraction lacks. The swap deck's start
+       state is written by benches/swap_start.py. Every deck saves a plate of int1 by its flat
+       name (``xnet_apg``), so a run on another netlist stops.
+     - tests/test_drawn_nodes.py; the decks and logs of every bench in the CI run, which save
+       ``xint1.xnet_apg``.
+   * - R23
+     - cint_drive was neither a listed cell nor in cint1.spice; the model bench read int1's
+       capacitors through the schematic's hierarchy; one long capacitor would not match its
+       drawn units in the kit's netgen setup.
+     - blocks
+     - cint_drive, cint_sw and refdac_sw are listed cells. cint1.spice gives each of the 80
+       units its own instance (cint1_net, cint1_dac), and the switches of both integrators are
+       cint_sw and refdac_sw. The model bench measures int1's capacitors on a whole cint1 of the
+       simulated netlist with every plate held by a source (design note "Schematic of the drawn
+       integrator").
+     - LVS of cint1 matched in both configurations of the CI run; the model bench at every corner.
+   * - R24
+     - The analog deck fed the drawn cint1 from ideal sources in place of the trim ladder.
+     - row
+     - The ladder is drawn (layout/trimladder.py), and cint1_settle holds both drawn cells, int2's
+       sampling capacitors and input switches as kit devices, and the phases through kit buffers.
+       It names its code at each corner and says that its vocm line carries int1's charge alone.
+     - ``cint1_settle.settle_ns`` at the four locked corners of signoff/cint1.toml in the CI run.
+   * - R25
+     - The planned layout fault swapped a switch's drain and source, which LVS treats as
+       interchangeable.
+     - row
+     - tests/faults/layout_slip.patch moves the source of pair B's mode-2 output switch (xnb2po)
+       from the oin rail to the oip rail in layout/cint1.py; the fault redraws the cell.
+     - The layout_slip fault of signoff/cint1.toml, caught by LVS in the CI run.

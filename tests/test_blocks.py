@@ -13,6 +13,7 @@ import blocks  # noqa: E402
 import common  # noqa: E402
 
 KT_27C = 1.380649e-23 * 300.15
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 # ---------------------------------------------------------------------------
@@ -39,6 +40,7 @@ def capacitors(pair_b=600e-15, q_sampling=200e-15, parasitic=30e-15):
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "cells.spice").write_text((CASES / "extracted_cint1.spice").read_text())
     return common.Corner("tt", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "")
 
 
@@ -134,10 +136,10 @@ def test_instance_lines_join_their_continuations():
         blocks.instance(text, "xamp")
 
 
-def test_each_integrator_keeps_its_own_sizes():
-    nodes, parameters = blocks.integrator_part(1, "xnet", "cint_net", blocks.NET_PORTS)
-    assert parameters == "ns=4 ni=12"
-    assert nodes["vip"] == "vip" and nodes["phib"] == "phib"
+def test_int2_keeps_its_own_sizes():
+    # int1 is a drawn unit array, measured whole, so it has no cint_net to place
+    with pytest.raises(common.SimulationError):
+        blocks.integrator_part(1, "xnet", "cint_net", blocks.NET_PORTS)
     nodes, parameters = blocks.integrator_part(2, "xnet", "cint_net", blocks.NET_PORTS)
     assert "ns=2" in parameters and "ni=4" in parameters
     # int2's network ties its PMOS gates off, and a measurement never turns them on

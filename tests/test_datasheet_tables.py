@@ -93,10 +93,13 @@ def test_rows_of_the_case(pending):
 
 
 def test_layout_sentence_follows_the_netlists(tmp_path, pending):
-    assert "cint1's layout is not drawn yet" in tables.layout_sentence(CASE, pending)
+    undrawn = tmp_path / "undrawn.toml"
+    undrawn.write_text('include = "signoff/tolmer_iq.limits.toml"\n')
+    assert "cint1's layout is not drawn yet" in tables.layout_sentence(CASE, pending, undrawn)
     other = tmp_path / "other"
     other.write_text("model          the model\n")
-    assert "no block's layout is extracted" in tables.layout_sentence(CASE, other)
+    assert "no block's layout is extracted" in tables.layout_sentence(CASE, other, undrawn)
+    assert "extraction of cint1 and trimladder" in tables.layout_sentence(CASE, pending)
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
     values = run / "spec" / "values.csv"

@@ -15,6 +15,8 @@ import startup  # noqa: E402
 import steps  # noqa: E402
 from measure import waveform  # noqa: E402
 
+EXTRACTED = (pathlib.Path(__file__).resolve().parent / "cases/extracted_cint1.spice").read_text()
+
 VOCM = 0.27
 TAU = 3e-9
 
@@ -157,6 +159,8 @@ def test_startup_repeats_a_stopped_run_once_with_a_tighter_tolerance(monkeypatch
         if len(calls) == 1:
             raise startup.common.SimulationError(f"{name} failed (Timestep too small)")
 
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+
     class Corner:
         vdd, folder, header, netlist, kit_cells = 1.08, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ""
 
@@ -167,6 +171,8 @@ def test_startup_repeats_a_stopped_run_once_with_a_tighter_tolerance(monkeypatch
 
 
 def test_startup_stops_on_a_second_failure_or_another_error(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+
     class Corner:
         vdd, folder, header, netlist, kit_cells = 1.08, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", ""
 
