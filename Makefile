@@ -46,7 +46,7 @@ $(BUILD)/phases/swap.spice: benches/phases.py
 	mkdir -p $(BUILD)/phases
 	$(PYTHON) benches/phases.py --conversions 4 --buffers > $@
 
-$(BUILD)/phases/swap_start.spice: benches/swap_start.py benches/common.py
+$(BUILD)/phases/swap_start.spice: benches/swap_start.py benches/common.py signoff/tolmer_iq.toml
 	mkdir -p $(BUILD)/phases
 	$(PYTHON) benches/swap_start.py > $@
 

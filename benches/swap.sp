@@ -94,8 +94,8 @@ xwbqb    bqb  0 cparasitic c=8f
 * Known start: empty pairs, preset input plates, equalised DAC plates
 * ---------------------------------------------------------------------------
 * int1 plates hold -0.3 + 0.3j V and int2's (after its crossing) 0.1j V. The
-* lines name int1's nodes as its extraction does (xnet_apg), and are written
-* by make build.
+* lines, written by make build, name int1's nodes as the netlist that the
+* configuration gives does (xnet_apg in its extraction), and save one plate.
 .include build/phases/swap_start.spice
 
 * ---------------------------------------------------------------------------
@@ -107,12 +107,10 @@ xwbqb    bqb  0 cparasitic c=8f
 *   n = 2:  X1 = +0.10000 -0.23333j   X2 = +0.20000 -0.15000j
 *   n = 3:  X1 = +0.30000 +0.30000j   X2 = -0.20000 +0.25000j
 .tran 0.2n 370n
-* a plate of the extracted int1 is saved, so the deck stops on any other netlist
-.save v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn) v(xint1.xnet_apg)
+.save v(o1ip) v(o1in) v(o1qp) v(o1qn) v(o2ip) v(o2in) v(o2qp) v(o2qn)
 .option reltol=1e-4 klu
 .control
 run
-let int1_plate = v(xint1.xnet_apg)
 let d1i = v(o1ip) - v(o1in)
 let d1q = v(o1qp) - v(o1qn)
 let d2i = v(o2ip) - v(o2in)

@@ -99,7 +99,9 @@ def test_layout_sentence_follows_the_netlists(tmp_path, pending):
     other = tmp_path / "other"
     other.write_text("model          the model\n")
     assert "no block's layout is extracted" in tables.layout_sentence(CASE, other, undrawn)
-    assert "extraction of cint1 and trimladder" in tables.layout_sentence(CASE, pending)
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[[cell]]\nname = "cint1"\nlayout = "a.gds"\n[[cell]]\nname = "trimladder"\nlayout = "b.gds"\n')
+    assert "extraction of cint1 and trimladder" in tables.layout_sentence(CASE, pending, drawn)
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
     values = run / "spec" / "values.csv"
@@ -161,10 +163,12 @@ def documents(tmp_path):
     readme, datasheet = tmp_path / "README.md", tmp_path / "datasheet.md"
     readme.write_text("".join(f"# {name}\n{start}\nold\n{end}\n" for name, (start, end) in
                               {"results": (results.START, results.END), "cpu": (results.CPU_START, results.CPU_END),
-                               "spectrum": results.markers("spectrum"), "corners": results.markers("corners")}.items())
+                               "spectrum": results.markers("spectrum"), "corners": results.markers("corners"),
+                               "layout": results.markers("layout")}.items())
                      + "kept\n")
     datasheet.write_text("# sheet\n" + "".join("{}\nold\n{}\n".format(*results.markers(name))
-                                               for name in ("rows", "corners", "samples", "curves")) + "kept\n")
+                                               for name in ("rows", "corners", "samples", "curves", "layout"))
+                         + "kept\n")
     return readme, datasheet
 
 
@@ -181,6 +185,10 @@ def test_one_command_rewrites_both_documents(tmp_path):
     assert " | `settling`: Settling to 1 mV of final" in sheet
     assert "103 cells with 1802 um2 of cell area and 0 violations" in sheet
     assert "| Trim code (knee of the residue) |" in readme.read_text()
+    # the cint1 configuration's run beside it: wiring summed per net, settling per corner
+    assert "| 5.0 to 25.0 fF |" in readme.read_text() and "| 2.0 to 12.0 fF |" in readme.read_text()
+    assert "cint1_settle at ss_hot (row: at most 35 ns) | | | 34.50 ns |" in readme.read_text()
+    assert "![Layout of cint1](layout_cint1.png)" in sheet
 
 
 def test_a_missing_marker_stops_before_writing(tmp_path):

@@ -43,10 +43,21 @@ def test_a_netlist_without_cint1_raises(tmp_path):
         common.inner(corner, "xdut.xint1", "xnet.apg")
 
 
-def test_the_swap_start_names_int1_flat_and_int2_by_hierarchy():
-    text = "\n".join(swap_start.lines())
+def test_the_swap_start_follows_the_netlist():
+    text = "\n".join(swap_start.lines(flat=True))
     assert "v(xint1.xnet_apg)" in text and "v(xint1.xdac_tip)" in text
     assert "v(xint2.xnet.apg)" in text and "xint1.xnet." not in text
+    assert text.endswith(".save v(xint1.xnet_apg)")
+    text = "\n".join(swap_start.lines(flat=False))
+    assert "v(xint1.xnet.apg)" in text and "xnet_" not in text
+
+
+def test_the_swap_start_reads_the_layout_key(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text('[[cell]]\nname = "cint1"\nlayout = "build/layout/cint1.gds"\n')
+    assert swap_start.drawn(config)
+    config.write_text('[[cell]]\nname = "trimladder"\nlayout = "build/layout/trimladder.gds"\n')
+    assert not swap_start.drawn(config)
 
 
 def test_a_bench_copy_of_cint1_is_flat_too(tmp_path):

@@ -202,3 +202,25 @@ over the plan's 45 minutes a corner, and a run with the drawn core adds DRC, LVS
 analog configuration and a slower extracted netlist, so 4 minutes of slack are not enough for
 it. The next steps are those of section 5, and a trim that runs both signs of a code in one
 ngspice session, which would save the 4.5 s of set-up of each trim deck.
+
+## 8 The extracted first integrator
+
+Every bench now simulates the extraction of cint1 and the trim ladder. The 32-clock pilot at tt
+(`make pilot`) measured the slowdown before the whole run. Its figures are given below, each run
+on one thread beside at most two other runs.
+
+| Netlist | xtrtol | Deck CPU (min) | CPU per clock (s) | Points per clock | Code |
+|---|---|---|---|---|---|
+| schematic of cint1 | 3 | 6.85 | 12.3 | 415 | 14 |
+| extraction, second layout attempt | 3 | 8.78 | 15.8 | 429 | 15 |
+| extraction, same layout, frozen copy | 3 | 9.29 | 16.7 | 429 | 15 |
+| extraction, same layout, frozen copy | 7 | 7.71 | 13.9 | 362 | 15 |
+
+The extraction holds 302 MOS in cint1 against about 240 in its schematic (a wide switch drawn
+with several fingers is one device per finger), 1775 wiring capacitors, and junction areas on
+every device. Removing the wiring capacitors or the junction areas from the settling deck did not
+make it faster, so the device count is what costs, about 28% at tt. The modulator deck's
+transient tolerance was raised from xtrtol 3 to the SPICE default of 7, which took 17% less CPU on
+the extraction with the same 32 bits and int1's plate within 0.35 mV rms (3.6 mV at the worst
+instant, on an edge). The first 32 clocks of both runs were compared on the same frozen copy of
+the project, side by side.
