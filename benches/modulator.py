@@ -58,7 +58,7 @@ def initial_state(corner, ramp):
             *common.comparator_state("xdut.xcmpq", "xdut.lq", "xdut.lqb", vdd, 0)]
 
 
-def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="waves.txt"):
+def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="waves.txt", xtrtol=7):
     """The modulator with its controller; with a ramp, the supply, references and quiet inputs rise from 0."""
     stop = (reset_ns + FIRST_NS - RESET_NS + (clocks + 1) * 100) * 1e-9
     lines = common.includes(corner)
@@ -90,7 +90,7 @@ def deck(corner, clocks, code, ramp=0.0, reset_ns=RESET_NS, save=None, table="wa
     # default of 7 took 17% less CPU than 3 on the extracted int1 at tt over 32
     # clocks, with the same bits and int1's plate within 0.35 mV rms.
     lines += [f".tran 0.5n {stop:.6g} 0 1n", f".save {saved}",
-              ".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
+              ".control", f"set xtrtol={xtrtol}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
               f"wrdata {table} {saved}", ".endc"]
     return lines
 
@@ -149,6 +149,20 @@ def agreement(npd_db, model):
             "agree_db": abs(npd_db - model_npd)} | parameters.printed(model, "model_")
 
 
+def simulate(corner, clocks, code):
+    """The modulator deck; one that stops on its time step is run again once at xtrtol 5.
+
+    At ff, 1.32 V, 85 C the deck stopped 378 ns in at xtrtol 7 ('timestep too
+    small'), and ran at 5 and 3.
+    """
+    try:
+        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+    except common.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt", xtrtol=5), minutes=240)
+
+
 def main():
     corner = common.corner()
     clocks = int(os.environ.get("MODULATOR_CLOCKS", spectrum.DISCARD + spectrum.RECORD))
@@ -158,7 +172,7 @@ def main():
         code = found.code
         with concurrent.futures.ThreadPoolExecutor(1) as pool:
             model_run = pool.submit(model_parameters, corner, code)
-            common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
+            simulate(corner, clocks, code)
             model = model_run.result()
     except BaseException:
         control_run.kill()

@@ -367,8 +367,10 @@ is named beside it.
        extraction, and refuses a flat name that the extraction lacks. The swap deck's start
        state is written by benches/swap_start.py. Every deck saves a plate of int1 by its flat
        name (``xnet_apg``), so a run on another netlist stops.
-     - tests/test_drawn_nodes.py; the decks and logs of every bench in the CI run, which save
-       ``xint1.xnet_apg``.
+     - tests/test_drawn_nodes.py; cint1_settle saves ``xint1.xnet_apg`` at every corner of the CI
+       run. The models configuration simulates cint1's schematic in that run (signoff/pending,
+       extracted_int1_rows), and its settle, model and swap benches were run on the extraction
+       at one corner each, saving ``xdut.xint1.xnet_apg``.
    * - R23
      - cint_drive was neither a listed cell nor in cint1.spice; the model bench read int1's
        capacitors through the schematic's hierarchy; one long capacitor would not match its
@@ -379,7 +381,8 @@ is named beside it.
        cint_sw and refdac_sw. The model bench measures int1's capacitors on a whole cint1 of the
        simulated netlist with every plate held by a source (design note "Schematic of the drawn
        integrator").
-     - LVS of cint1 matched in both configurations of the CI run; the model bench at every corner.
+     - LVS of cint1 matched in signoff/cint1.toml in the CI run; the model bench at every corner
+       on the schematic there, and at ff_hot on the extraction.
    * - R24
      - The analog deck fed the drawn cint1 from ideal sources in place of the trim ladder.
      - row

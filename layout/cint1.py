@@ -2,32 +2,15 @@
 # cint1.py    first complex integrator, unit array and switches
 # ---------------------------------------------------------------------------
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import LABEL_DATATYPE, LAYERS  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# ---------------------------------------------------------------------------
-# Layers
-# ---------------------------------------------------------------------------
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "nSD":       (7, 0),
-    "Metal1":    (8, 0),
-    "pSD":       (14, 0),
-    "Metal2":    (10, 0),
-    "Via1":      (19, 0),
-    "Metal3":    (30, 0),
-    "Via2":      (29, 0),
-    "Metal4":    (50, 0),
-    "Via3":      (49, 0),
-    "Metal5":    (67, 0),
-    "Via4":      (66, 0),
-    "TopMetal1": (126, 0),
-    "TopVia1":   (125, 0),
-    "NWell":     (31, 0),
-}
 
 # ---------------------------------------------------------------------------
 # Unit array
@@ -123,7 +106,7 @@ class Drawing:
         self.box(cell, name, x - width / 2, y0, x + width / 2, y1)
 
     def label(self, cell, name, text, x, y):
-        cell.shapes(self.layer(name, 25)).insert(pya.DText(text, pya.DTrans(x, y)))
+        cell.shapes(self.layer(name, LABEL_DATATYPE)).insert(pya.DText(text, pya.DTrans(x, y)))
 
     def via(self, cell, bottom, top, x, y, columns=1, rows=1, rotation=0):
         key = (bottom, top, columns, rows)

@@ -2,28 +2,16 @@
 # ringamp.py    ring amplifier with its sense and decoupling capacitors
 # ---------------------------------------------------------------------------
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import LABEL_DATATYPE, LAYERS  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIB  = "SG13_dev"
 
-# ---------------------------------------------------------------------------
-# Layers
-# ---------------------------------------------------------------------------
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "Metal3":    (30, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal1": (126, 0),
-    "pSD":       (14, 0),
-    "NWell":     (31, 0),
-}
-LABEL_DATATYPE = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 WIRE = 0.2        # Metal1 to Metal3 wire width

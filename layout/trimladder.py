@@ -2,24 +2,16 @@
 # trimladder.py    layout of the dead-zone bias ladder
 # ---------------------------------------------------------------------------
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from layers import LABEL_DATATYPE, LAYERS  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "trimladder.gds")
 
-LAYERS = {
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "Metal3":    (30, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal1": (126, 0),
-    "NWell":     (31, 0),
-}
-PIN_DATATYPE = 25
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
@@ -81,7 +73,7 @@ def via(bottom, top_layer, x, y):
 
 
 def label(name, text, x, y):
-    index = layout.layer(LAYERS[name][0], PIN_DATATYPE)
+    index = layout.layer(LAYERS[name][0], LABEL_DATATYPE)
     top.shapes(index).insert(pya.DText(text, grid(x), grid(y)))
 
 

@@ -193,3 +193,30 @@ def test_startup_stops_on_a_second_failure_or_another_error(monkeypatch, tmp_pat
     with pytest.raises(startup.common.SimulationError):
         startup.simulate(Corner(), 0)
     assert calls == ["startup_code0"]
+
+
+def test_modulator_repeats_a_stopped_run_once_at_a_lower_xtrtol(monkeypatch, tmp_path):
+    import modulator
+    calls = []
+
+    def run(corner, name, lines, minutes):
+        calls.append(next(line for line in lines if line.startswith("set xtrtol")))
+        if len(calls) == 1:
+            raise modulator.common.SimulationError(f"{name} failed (Timestep too small)")
+
+    monkeypatch.setattr(modulator, "deck", lambda corner, clocks, code, table, xtrtol=7: [f"set xtrtol={xtrtol}"])
+    monkeypatch.setattr(modulator.common, "run", run)
+    modulator.simulate(None, 32, 14)
+    assert calls == ["set xtrtol=7", "set xtrtol=5"]
+
+
+def test_modulator_stops_on_any_other_failure(monkeypatch):
+    import modulator
+
+    def run(corner, name, lines, minutes):
+        raise modulator.common.SimulationError(f"{name} failed (error)")
+
+    monkeypatch.setattr(modulator, "deck", lambda corner, clocks, code, table, xtrtol=7: [f"set xtrtol={xtrtol}"])
+    monkeypatch.setattr(modulator.common, "run", run)
+    with pytest.raises(modulator.common.SimulationError):
+        modulator.simulate(None, 32, 14)

@@ -263,8 +263,11 @@ installed.
 
 cint1 is drawn whole, with its two ring amplifiers, its 80-unit capacitor array, its switches
 and its kit-cell drivers, and the trim ladder is drawn beside it (layout/cint1.py and
-layout/trimladder.py, KLayout scripts that place the kit's PCells and standard cells). Every
-transistor-level bench of the modulator simulates their extraction.
+layout/trimladder.py, KLayout scripts that place the kit's PCells and standard cells). The
+benches of the modulator simulate the trim ladder's extraction and cint1's schematic, and
+cint1's extraction is judged by its own configuration (signoff/cint1.toml), whose settling
+row it meets. On cint1's extraction the modulator's settling, ringing, yield and model rows
+miss at ss and 85 C, and those figures are listed in signoff/pending.
 
 The 80 units (cmim, 5.72 um x 5.72 um, 50 fF) and a ring of 40 dummies with both plates on vss
 form one array of 10 columns by 12 rows, at 7.2 um along a row and 9.0 um between rows. The
