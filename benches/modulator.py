@@ -150,17 +150,18 @@ def agreement(npd_db, model):
 
 
 def simulate(corner, clocks, code):
-    """The modulator deck; one that stops on its time step is run again once at xtrtol 5.
+    """The modulator deck; one that stops on its time step is run again once at xtrtol 3.
 
     At ff, 1.32 V, 85 C the deck stopped 378 ns in at xtrtol 7 ('timestep too
-    small'), and ran at 5 and 3.
+    small') and 5.68 us in at xtrtol 5. xtrtol 3 is the value of the last
+    green CI run.
     """
     try:
         common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt"), minutes=240)
     except common.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt", xtrtol=5), minutes=240)
+        common.run(corner, "modulator", deck(corner, clocks, code, table="modulator.txt", xtrtol=3), minutes=240)
 
 
 def main():

@@ -207,7 +207,7 @@ def test_modulator_repeats_a_stopped_run_once_at_a_lower_xtrtol(monkeypatch, tmp
     monkeypatch.setattr(modulator, "deck", lambda corner, clocks, code, table, xtrtol=7: [f"set xtrtol={xtrtol}"])
     monkeypatch.setattr(modulator.common, "run", run)
     modulator.simulate(None, 32, 14)
-    assert calls == ["set xtrtol=7", "set xtrtol=5"]
+    assert calls == ["set xtrtol=7", "set xtrtol=3"]
 
 
 def test_modulator_stops_on_any_other_failure(monkeypatch):

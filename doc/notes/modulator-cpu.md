@@ -224,3 +224,9 @@ transient tolerance was raised from xtrtol 3 to the SPICE default of 7, which to
 the extraction with the same 32 bits and int1's plate within 0.35 mV rms (3.6 mV at the worst
 instant, on an edge). The first 32 clocks of both runs were compared on the same frozen copy of
 the project, side by side.
+
+In the CI run of commit 79baa41 the deck at ff, 1.32 V, 85 C stopped 378 ns in at xtrtol 7
+("timestep too small"); a 1.2 us copy of it ran at 5 and at 3. In the CI run of commit 436db56
+the run repeated at 5 stopped 5.68 us in, so the bench now repeats a stopped run at 3, the value
+of the last green run. The three other corners ran to their end at 7, with deck CPU of 48.0 to
+51.1 minutes against 65.0 to 72.9 at 3 in the CI run of commit 3bbd9ab.
