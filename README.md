@@ -31,8 +31,9 @@ transmission gate at mid-rail is close to open at ss, 1.08 V and -20 C. The data
 Every figure below names the run that made it. Only `SIGNOFF PASS` from `signoff run` is signed
 off. cint1 and the trim ladder are drawn and extracted, and signoff/cint1.toml holds cint1's
 extraction to its settling row. The benches of signoff/tolmer_iq.toml simulate the trim ladder's
-extraction and cint1's schematic, because rows of the specification fail on cint1's extraction at
-ss and 85 C. Those figures, and the project's own open items, are listed in `signoff/pending`.
+extraction and cint1's schematic, because rows of the specification fail on cint1's extraction,
+among them the whole modulator's in-band SNDR at every corner and settling at 1.32 V and 85 C.
+Those figures, and the project's own open items, are listed in `signoff/pending`.
 
 The last CI run, of commit 436db56 (`.ci/run` on a fresh clone with an empty HOME), is not green:
 signoff/cint1.toml ended `SIGNOFF PASS`, but signoff/tolmer_iq.toml ended `SIGNOFF ERROR`,

@@ -266,8 +266,10 @@ and its kit-cell drivers, and the trim ladder is drawn beside it (layout/cint1.p
 layout/trimladder.py, KLayout scripts that place the kit's PCells and standard cells). The
 benches of the modulator simulate the trim ladder's extraction and cint1's schematic, and
 cint1's extraction is judged by its own configuration (signoff/cint1.toml), whose settling
-row it meets. On cint1's extraction the modulator's settling, ringing, yield and model rows
-miss at ss and 85 C, and those figures are listed in signoff/pending.
+row it meets at the four locked corners. On cint1's extraction the settling, ringing, yield and
+model rows fail at ss and 85 C, settling also fails at 1.32 V and 85 C, and the whole modulator
+fails its in-band SNDR row at every corner, because an offset that follows the swap state puts a
+line at fs/4 in the band. These failures are listed in signoff/pending.
 
 The 80 units (cmim, 5.72 um x 5.72 um, 50 fF) and a ring of 40 dummies with both plates on vss
 form one array of 10 columns by 12 rows, at 7.2 um along a row and 9.0 um between rows. The
@@ -349,7 +351,7 @@ The residue that the trim predicted for each code it visited, at 27 C and each c
 
 ![Routed layout of the controller](layout_ctrl.png)
 
-The controller placed and routed by the kit's stock OpenROAD flow (flow/ctrl_flow.sh), 103 cells with 1802 um2 of cell area and 0 violations, drawn by `doc/layout_curve.py` from the flow's own picture in the flow bench of that run. cint1 is not drawn yet.
+The controller placed and routed by the kit's stock OpenROAD flow (flow/ctrl_flow.sh), 103 cells with 1802 um2 of cell area and 0 violations, drawn by `doc/layout_curve.py` from the flow's own picture in the flow bench of that run.
 
 <!-- end of curves -->
 
