@@ -10,7 +10,7 @@ ANALOG   := signoff/cint1.toml
 LAYOUT   := $(BUILD)/layout
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
-.PHONY: all build test unit signoff analog typical pilot corners layout mc trim codes model datasheet clean
+.PHONY: all build test unit wide signoff analog typical pilot corners layout mc trim codes model datasheet clean
 
 all: build
 
@@ -57,10 +57,19 @@ $(BUILD)/phases/swap_start.spice: benches/swap_start.py benches/common.py signof
 # models configuration, whose modulator runs take longest, at a lower priority
 # and on fewer cores, so they take only what it leaves idle.
 test: build
-	$(MAKE) --no-print-directory -j3 unit signoff analog
+	$(MAKE) --no-print-directory -j3 unit wide signoff analog
 
 unit:
 	nice -n 10 $(PYTHON) -m pytest -q tests
+
+# The kit's deck, which signoff runs, finds no space beside a wide line where
+# two wide lines face each other; this deck checks those rules on the drawn cells.
+wide: $(LAYOUT)/cint1.gds $(LAYOUT)/trimladder.gds
+	for cell in cint1 trimladder; do \
+	    klayout -b -rd gds=$(LAYOUT)/$$cell.gds -rd report=$(LAYOUT)/$$cell.wide.lyrdb \
+	        -r layout/wide_space.drc > $(LAYOUT)/$$cell.wide.log 2>&1 || { cat $(LAYOUT)/$$cell.wide.log; exit 1; }; \
+	    tail -1 $(LAYOUT)/$$cell.wide.log | sed "s/^/$$cell /"; \
+	done
 
 signoff: build
 	signoff run $(CONFIG)

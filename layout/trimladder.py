@@ -261,6 +261,15 @@ for net, size, cap_y, lane_x in caps:
         max(plate_x, lane_x + 0.82), island_y + 0.82)
     lane_low[net] = island_y
 
+# The bottom plates enclose their MIMs by 0.6 um (MIM.c), so neighbours stand
+# 0.3 um apart, under the 0.6 um that Metal5 keeps beside a line wider than
+# 10 um over a run of more than 10 um (M5.f). All three plates are vss, so the
+# gaps are filled and the plates are one.
+PLATE_ENCLOSURE = 0.6
+for (_, low_size, low_y, _), (_, high_size, high_y, _) in zip(caps, caps[1:]):
+    box("Metal5", CAP_X - PLATE_ENCLOSURE, low_y + low_size + PLATE_ENCLOSURE,
+        CAP_X + min(low_size, high_size) + PLATE_ENCLOSURE, high_y - PLATE_ENCLOSURE)
+
 for net, lane_x, start in (("vocm", VOCM_X, min(lane_low["vocm"], taps_low[9])),
                            ("vtgp", VTGP_X[1], min(lane_low["vtgp"], VTGP_Y)),
                            ("vtgn", VTGN_X[1], min(lane_low["vtgn"], VTGN_Y))):

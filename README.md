@@ -222,7 +222,8 @@ The project needs these tools on the path.
 | Yosys with read_slang | The controller's cell netlist for its power run |
 | OpenROAD flow scripts (`$FLOW_HOME`) and KLayout | The controller's placed and routed layout, its timing at the slow and fast corners and its DRC |
 | KLayout (`klayout -zz`, with the kit's PCells) and `$PYTHON_EXE` with its klayout module | The drawn first integrator and trim ladder, their pictures and the figures of `make layout` |
-| Python 3 with NumPy, Matplotlib and pytest | Bench scripts, measurements, datasheet curves and their tests |
+| KLayout (`klayout -b`) | `make wide`: layout/wide_space.drc checks the space beside wide metal lines (M1.e, M1.f, Mn.e and Mn.f for Metal2 to Metal5) on both drawn cells, because the kit's deck that `signoff` runs finds no such space where two wide lines face each other |
+| Python 3 with NumPy, Matplotlib, pytest and the klayout module | Bench scripts, measurements, datasheet curves and their tests |
 
 The IHP SG13G2 PDK is read from `$PDK_ROOT/ihp-sg13g2`.
 
@@ -233,7 +234,7 @@ Two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the controller views and runs the whole transistor-level modulator at tt for 288 clocks |
-| `make test` | Builds (with the drawn cells), then runs `signoff run` on signoff/tolmer_iq.toml, and beside it the unit tests and signoff/cint1.toml at a lower priority and on two cores |
+| `make test` | Builds (with the drawn cells), then runs `signoff run` on signoff/tolmer_iq.toml, and beside it the unit tests, `make wide` and signoff/cint1.toml at a lower priority and on two cores |
 
 `make pilot` runs the modulator for 32 clocks at tt, and `make corners` runs it at every corner.
 The pilot prints no SNDR or agreement, and these targets exit 1 while any row they print is not
@@ -263,5 +264,5 @@ the datasheet from a sign-off run folder, with LABEL naming the run in each of t
 | flow/ | Synthesis of the controller to kit cells, and its stock OpenROAD flow |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | Unit tests of the measurement and bench code; tests/cases/ holds the project's own test inputs, tests/faults/ the planted-fault patches |
-| layout/ | KLayout scripts of the drawn cells (cint1 with its ring amplifier and driver row, the trim ladder), their picture script and the figures of `make layout` |
+| layout/ | KLayout scripts of the drawn cells (cint1 with its ring amplifier and driver row, the trim ladder), their picture script, the figures of `make layout` and the deck of `make wide` |
 | doc/ | Datasheet, design review and design notes |

@@ -32,6 +32,7 @@ edge, and the driver row lies along the bottom.
 | via_stack PCell stopped | its column and row counts must be integers, unlike the other PCell parameters | integers given |
 | pSD.b, M1.d to M4.d, NBL.a, LU.a in the first DRC runs | PCells' own implants 0.24 um apart, pads under minimum area at short strips and via stacks, a PMOS well over 3 um tall breaking the tap's buried layer, too few taps | one implant box per row, pads added, PMOS fingers of 2 um at most, taps at both ends of every group and every 8 devices |
 | Shorts of bno to vss, sbot to vdd, oip to oqp and phi to sbotb found by LVS | a bank longer than the array, a bank drawn without its finger setting, pin positions read as vectors (only turned, never moved, by a transform), a via over the first line under the array | asserts on the banks' length and on the line spacing, pins read as points |
+| M5.f, found outside sign-off: the trim ladder's three MIM bottom plates stood 0.3 um apart, where Metal5 beside a line wider than 10 um over a run of more than 10 um keeps 0.6 um | each plate encloses its MIM by 0.6 um (MIM.c) and the MIMs stood 1.5 um apart; the kit's deck, which sign-off runs, writes M1.e, M1.f, Mn.e and Mn.f as the separation of a metal from its own wide part, which finds nothing where two wide lines face each other | the plates, all on vss, joined into one plate; layout/wide_space.drc (`make wide`) checks these rules on both drawn cells |
 
 ## 3 Parasitics and settling
 
