@@ -65,10 +65,10 @@ unit:
 # The kit's deck, which signoff runs, finds no space beside a wide line where
 # two wide lines face each other; this deck checks those rules on the drawn cells.
 wide: $(LAYOUT)/cint1.gds $(LAYOUT)/trimladder.gds
-	for cell in cint1 trimladder; do \
-	    klayout -b -rd gds=$(LAYOUT)/$$cell.gds -rd report=$(LAYOUT)/$$cell.wide.lyrdb \
-	        -r layout/wide_space.drc > $(LAYOUT)/$$cell.wide.log 2>&1 || { cat $(LAYOUT)/$$cell.wide.log; exit 1; }; \
-	    tail -1 $(LAYOUT)/$$cell.wide.log | sed "s/^/$$cell /"; \
+	for gds in $^; do \
+	    klayout -b -rd gds=$$gds -rd report=$${gds%.gds}.wide.lyrdb \
+	        -r layout/wide_space.drc > $${gds%.gds}.wide.log 2>&1 || { cat $${gds%.gds}.wide.log; exit 1; }; \
+	    tail -1 $${gds%.gds}.wide.log | sed "s|^|$$gds |"; \
 	done
 
 signoff: build

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_wide_space.py    the deck of space beside wide metal, on drawn cases
 # ---------------------------------------------------------------------------
-import os
 import pathlib
 import shutil
 import subprocess
@@ -79,9 +78,8 @@ def test_the_trim_ladder_plates_are_caught(tmp_path):
     shutil.copytree(ROOT / "layout", copy / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-i", str(FAULTS / "wide_plates.patch")], cwd=copy, check=True,
                    capture_output=True)
-    subprocess.run(["klayout", "-zz", "-n", "sg13g2", "-r", "layout/trimladder.py"], cwd=copy, check=True,
-                   capture_output=True, timeout=300,
-                   env={**os.environ, "KLAYOUT_PATH": "%s/ihp-sg13g2/libs.tech/klayout" % os.environ["PDK_ROOT"]})
+    subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(copy), "build/layout/trimladder.gds"],
+                   check=True, capture_output=True, timeout=300)
     code, counts = run_deck(copy / "build" / "layout" / "trimladder.gds", tmp_path)
     assert counts["M5.f"] == 2
     assert code != 0
